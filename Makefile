@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, block benches and sign-off of shearcap
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+BUILD   := build
+
+.PHONY: install all gmid unit array rtl blocks test signoff clean
+
+all: unit array rtl
+
+install:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+
+gmid:
+	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid
+
+# ------------------------------------------------------------------------------
+# Capacitor unit and array
+# ------------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) layout/sar_unit.py --out $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/sar_unit.tcl > sar_unit_magic.log 2>&1
+	$(PYTHON) layout/type_unit.py --build $(BUILD)/layout --out cells/sar_unit.spice
+
+array: unit
+	$(PYTHON) layout/type_array.py --unit cells/sar_unit.spice --out cells/sar_array.spice
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+rtl:
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $(BUILD)/rtl/sar_logic.vvp rtl/sar_logic.sv rtl/sar_cosim.sv
+
+# ------------------------------------------------------------------------------
+# Block benches outside sign-off
+# ------------------------------------------------------------------------------
+
+blocks:
+	$(PYTHON) tools/block_benches.py --out $(BUILD)/blocks
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/shearcap.toml
+
+clean:
+	rm -rf $(BUILD)

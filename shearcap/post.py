@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+# post.py    figures of the convert and wakeup benches
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .codes import complete, conversions, clock_period, ideal_code, worst_error
+from .waveform import WaveformError, crossings, read_table
+
+VREF = 1.2
+LSB = VREF / 256
+INNER = {"xadc.top": "top", "xadc.tsw": "tsw", "xadc.smp": "smp"}
+CONVERT_SIGNALS = ["vins", "vin", "vref", "clk", "valid", "top", "tsw", *(f"data{bit}" for bit in range(8))]
+WAKEUP_SIGNALS = CONVERT_SIGNALS + ["pd", "smp"]
+
+
+def droop(table, conversion, period):
+    """Top-plate error at the end of a conversion against charge conservation from just after sampling.
+
+    The array attenuation is taken as 1, which is within 2% of the residue of at most one LSB.
+    """
+    settled = table.at("top", conversion.sampled + 0.4 * period)
+    sampled_input = table.at("vin", conversion.sampled)
+    end = conversion.decided + 0.4 * period
+    expected = settled + table.at("vref", end) * (conversion.code | 1) / 256 - sampled_input
+    return table.at("top", end) - expected
+
+
+def convert_figures(table, threshold, expected_conversions=9):
+    period = clock_period(table, threshold)
+    found = complete(conversions(table, threshold))
+    if len(found) != expected_conversions:
+        raise WaveformError(f"{len(found)} conversions sampled, not {expected_conversions}")
+
+    # The first conversion warms the array up and is not judged.
+    judged = found[1:]
+    codes = [conversion.code for conversion in judged]
+    ideals = [ideal_code(table.at("vins", conversion.sampled), VREF) for conversion in judged]
+    figures = {f"code{index}": code for index, code in enumerate(codes, start=1)}
+    figures |= {f"ideal{index}": ideal for index, ideal in enumerate(ideals, start=1)}
+    figures["error_lsb"] = abs(worst_error(codes, ideals))
+    figures["droop_mv"] = max(abs(droop(table, conversion, period)) for conversion in judged) * 1e3
+    return figures
+
+
+def wakeup_figures(table, threshold):
+    period = clock_period(table, threshold)
+    release = crossings(table.time, table["pd"], threshold, rising=False)
+    asserted = crossings(table.time, table["pd"], threshold, rising=True)
+    if len(release) != 1 or len(asserted) != 1 or asserted[0] > release[0]:
+        raise WaveformError("the run must assert pd once and release it once")
+    starts = crossings(table.time, table["smp"], threshold, rising=True)
+    starts = starts[starts > release[0]]
+    if not len(starts):
+        raise WaveformError("sampling never starts after the release of pd")
+
+    after = [conversion for conversion in conversions(table, threshold) if conversion.sampled > release[0]]
+    if len(after) < 3:
+        raise WaveformError(f"{len(after)} conversions after the release, not 3")
+    first, _, steady = complete(after[:3])
+
+    # A valid during power-down or before the first conversion ends carries a stale or partial code.
+    rises = crossings(table.time, table["valid"], threshold, rising=True)
+    early = rises[(rises > asserted[0]) & (rises < first.decided)]
+    if len(early):
+        raise WaveformError(f"valid rose at {early[0] * 1e6:.3f} us, before the first conversion after release had decided")
+    first_valid = (first.valid_at - starts[0]) / period
+    if abs(first_valid - 10) > 0.1:
+        raise WaveformError(f"the first valid came {first_valid:.2f} cycles after sampling started, not 10")
+
+    return {
+        "start_us": (starts[0] - release[0]) * 1e6,
+        "first_valid_cycles": first_valid,
+        "first_code": first.code,
+        "steady_code": steady.code,
+        "error_lsb": abs(first.code - steady.code),
+    }
+
+
+def main(arguments):
+    bench = arguments[0] if arguments else ""
+    if bench not in ("convert", "wakeup"):
+        print("usage: python3 -m shearcap.post convert|wakeup", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    threshold = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+    try:
+        if bench == "convert":
+            figures = convert_figures(read_table(folder / "convert.txt", CONVERT_SIGNALS, INNER), threshold)
+        else:
+            figures = wakeup_figures(read_table(folder / "wakeup.txt", WAKEUP_SIGNALS, INNER), threshold)
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# test_post.py    code extraction and bench figures on known waveforms
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from shearcap.codes import MissingCode, conversions, ideal_code, worst_error
+from shearcap.post import CONVERT_SIGNALS, INNER, WAKEUP_SIGNALS, convert_figures, main, wakeup_figures
+from shearcap.waveform import WaveformError, crossings, read_table
+
+THRESHOLD = 0.9
+
+
+def convert_table(cases, name):
+    return read_table(cases / name, CONVERT_SIGNALS, INNER)
+
+
+def wakeup_table(cases, name):
+    return read_table(cases / name, WAKEUP_SIGNALS, INNER)
+
+
+# ------------------------------------------------------------------------------
+# Codes and ideal codes
+# ------------------------------------------------------------------------------
+
+def test_ideal_code_at_centres_and_edges():
+    lsb = 1.2 / 256
+    assert ideal_code(100.5 * lsb, 1.2) == 100
+    assert ideal_code(100.999 * lsb, 1.2) == 100
+    assert ideal_code(101.001 * lsb, 1.2) == 101
+    assert ideal_code(-0.01, 1.2) == 0
+    assert ideal_code(1.25, 1.2) == 255
+
+
+def test_worst_error_keeps_largest_magnitude_in_both_orders():
+    assert worst_error([10, 18], [11, 20]) == -2
+    assert worst_error([18, 10], [20, 11]) == -2
+    assert worst_error([12, 17], [11, 20]) == -3
+    assert worst_error([17, 12], [20, 11]) == -3
+    assert worst_error([14, 20], [11, 21]) == 3
+
+
+def test_worst_error_rejects_unequal_lists():
+    with pytest.raises(ValueError):
+        worst_error([1, 2], [1])
+    with pytest.raises(ValueError):
+        worst_error([], [])
+
+
+def test_crossings_tell_rising_from_falling():
+    import numpy as np
+
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    assert crossings(time, values, 0.9, rising=True) == pytest.approx([0.5])
+    assert crossings(time, values, 0.9, rising=False) == pytest.approx([2.5])
+
+
+# ------------------------------------------------------------------------------
+# Convert bench
+# ------------------------------------------------------------------------------
+
+def test_exact_run_reads_every_code(cases):
+    figures = convert_figures(convert_table(cases, "convert_exact.txt"), THRESHOLD)
+    assert [figures[f"code{index}"] for index in range(1, 9)] == [13, 46, 78, 111, 144, 177, 209, 242]
+    assert figures["error_lsb"] == 0
+    assert figures["droop_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_worst_code_error_in_both_orders(cases):
+    forward = convert_figures(convert_table(cases, "convert_errors.txt"), THRESHOLD)
+    backward = convert_figures(convert_table(cases, "convert_errors_reversed.txt"), THRESHOLD)
+    assert forward["error_lsb"] == 2
+    assert backward["error_lsb"] == 2
+    assert forward["code3"] == 79 and forward["code6"] == 175
+    assert backward["code3"] == 76 and backward["code6"] == 178
+
+
+def test_droop_of_a_known_slope(cases):
+    # 0.05 mV/us over the 7.9 us from 0.4 cycles after sampling to the end of bit 0
+    figures = convert_figures(convert_table(cases, "convert_errors.txt"), THRESHOLD)
+    assert figures["droop_mv"] == pytest.approx(0.05 * 7.9, rel=0.02)
+
+
+def test_stale_valid_before_decision_is_ignored(cases):
+    figures = convert_figures(convert_table(cases, "convert_stale_valid.txt"), THRESHOLD)
+    assert figures["code4"] == 111
+    assert figures["error_lsb"] == 0
+
+
+def test_missing_valid_fails(cases):
+    with pytest.raises(MissingCode):
+        convert_figures(convert_table(cases, "convert_missing_valid.txt"), THRESHOLD)
+
+
+def test_conversions_are_timed_from_sampling(cases):
+    found = conversions(convert_table(cases, "convert_exact.txt"), THRESHOLD)
+    assert len(found) == 9
+    assert found[1].sampled == pytest.approx(13.0e-6, abs=60e-9)
+    assert found[1].valid_at - found[1].decided == pytest.approx(0.5e-6, abs=60e-9)
+
+
+def test_truncated_table_is_rejected(cases):
+    with pytest.raises(WaveformError, match="values under"):
+        convert_table(cases, "convert_truncated.txt")
+
+
+def test_garbled_table_is_rejected(cases):
+    with pytest.raises(WaveformError, match="not a number"):
+        convert_table(cases, "convert_garbled.txt")
+
+
+def test_missing_file_and_signal_are_rejected(cases, tmp_path):
+    with pytest.raises(WaveformError, match="does not exist"):
+        read_table(tmp_path / "absent.txt")
+    with pytest.raises(WaveformError, match="no signal"):
+        read_table(cases / "convert_exact.txt", ["xadc.cen"])
+
+
+def test_post_exits_non_zero_on_a_bad_table(cases, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(cases))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (cases / "convert.txt").write_text((cases / "convert_garbled.txt").read_text())
+    assert main(["convert"]) == 1
+    (cases / "convert.txt").write_text((cases / "convert_exact.txt").read_text())
+    assert main(["convert"]) == 0
+    assert "error_lsb = 0" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Wakeup bench
+# ------------------------------------------------------------------------------
+
+def test_wakeup_figures(cases):
+    figures = wakeup_figures(wakeup_table(cases, "wakeup_ok.txt"), THRESHOLD)
+    assert figures["start_us"] == pytest.approx(1.0, abs=0.06)
+    assert figures["first_valid_cycles"] == pytest.approx(10, abs=0.06)
+    assert figures["first_code"] == 241
+    assert figures["steady_code"] == 243
+    assert figures["error_lsb"] == 2
+
+
+def test_wakeup_error_in_both_orders(cases):
+    figures = wakeup_figures(wakeup_table(cases, "wakeup_reversed.txt"), THRESHOLD)
+    assert figures["first_code"] == 243
+    assert figures["error_lsb"] == 2
+
+
+def test_wakeup_first_valid_must_follow_its_own_conversion(cases):
+    with pytest.raises(WaveformError):
+        wakeup_figures(wakeup_table(cases, "wakeup_late_valid.txt"), THRESHOLD)
