@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: install all gmid unit array rtl blocks test signoff clean
+.PHONY: install all gmid unit array rtl logic blocks test signoff clean
 
 all: unit array rtl
 
@@ -39,6 +39,11 @@ array: unit
 rtl:
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $(BUILD)/rtl/sar_logic.vvp rtl/sar_logic.sv rtl/sar_cosim.sv
+
+logic:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/sar_logic_tb.vvp rtl/sar_logic.sv benches/logic/sar_logic_tb.sv
+	vvp -n $(BUILD)/logic/sar_logic_tb.vvp
 
 # ------------------------------------------------------------------------------
 # Block benches outside sign-off

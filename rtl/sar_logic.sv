@@ -106,9 +106,10 @@ module sar_logic (
             // Output transfer
             // The bit-0 edge loads the finished code itself, so the first
             // conversion after release or reset is output without waiting
-            // for a flag that the same edge would set.
-            valid <= (state == BIT0);
-            if (state == BIT0)
+            // for a flag that the same edge would set. pd on that edge
+            // abandons the conversion like any other.
+            valid <= (state == BIT0) && !pd;
+            if (state == BIT0 && !pd)
                 data <= next_code;
 
             // Analog controls
