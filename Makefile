@@ -50,7 +50,8 @@ logic:
 # ------------------------------------------------------------------------------
 
 blocks:
-	$(PYTHON) tools/block_benches.py --out $(BUILD)/blocks
+	$(SIGNOFF) sim signoff/shearcap.toml switch_settle --corner ss_cold
+	$(SIGNOFF) sim signoff/shearcap.toml driver_settle --corner ss_cold
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
