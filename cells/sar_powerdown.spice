@@ -1,0 +1,117 @@
+* ------------------------------------------------------------------------------
+* sar_powerdown.spice    comparator supply header, clock gate, output clamp
+* ------------------------------------------------------------------------------
+
+.subckt sar_powerdown clk cen pd clkc vddc cmp vdda vss
+
+* ------------------------------------------------------------------------------
+* Power-down buffer
+* ------------------------------------------------------------------------------
+
+XP1   pdb   pd   vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1   pdb   pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2   pdh   pdb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2   pdh   pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Comparator supply header
+* ------------------------------------------------------------------------------
+
+XMH   vddc  pdh  vdda vdda sky130_fd_pr__pfet_01v8 w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 $ Ron 1.9 kOhm at tt, L 0.35 because L 0.15 leaks 6.5 nA/um at ff_hot
+
+* ------------------------------------------------------------------------------
+* Gated local clock
+* ------------------------------------------------------------------------------
+
+* ckb = NAND(clk, pdb), static in power-down while clk keeps running
+XP3   ckb   clk  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4   ckb   pdb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3   ckb   clk  n1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN4   n1    pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ck = NOT ckb
+XP5   ck    ckb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN5   ck    ckb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Enable register on the rising edge
+* ------------------------------------------------------------------------------
+
+* cen is retimed to the rising edge so that the comparator sits in reset
+* through the sampling cycles. A comparator held in evaluation at the
+* sampling instant leaves the pair channel charge on the floating top plate,
+* which returns as a shift of about 30 mV (ff_hot) at the first reset.
+
+* master, transparent while ck is low
+XP6   ma    ck   cen  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN6   ma    ckb  cen  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* mb = NAND(ma, pdb), clears the master in power-down
+XP7   mb    ma   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP8   mb    pdb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN7   mb    ma   n2   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN8   n2    pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master keeper
+XP9   mf    mb   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN9   mf    mb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP10  ma    ckb  mf   vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN10  ma    ck   mf   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, transparent while ck is high
+XP11  sa    ckb  mb   vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN11  sa    ck   mb   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* cenr = NOR(sa, pdh)
+XP12  n3    pdh  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP13  cenr  sa   n3   vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN12  cenr  sa   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN13  cenr  pdh  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave keeper
+XP14  sf    cenr vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN14  sf    cenr vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP15  sa    ck   sf   vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN15  sa    ckb  sf   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Clock gate
+* ------------------------------------------------------------------------------
+
+* open = NAND(ckb, cenr), so reset is held whenever cenr is low
+XP16  open  ckb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP17  open  cenr vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN16  open  ckb  n4   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN17  n4    cenr vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clkn = NAND(open, pdb)
+XP18  clkn  open vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP19  clkn  pdb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN18  clkn  open n5   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN19  n5    pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clkc = NOT clkn
+XP20  clkc  clkn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN20  clkc  clkn vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Output clamp
+* ------------------------------------------------------------------------------
+
+XNC   cmp   pdh  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+CWPB  pdb   vss  1f
+CWPH  pdh   vss  2f
+CWCB  ckb   vss  1f
+CWCK  ck    vss  1f
+CWEN  cenr  vss  1f
+CWOP  open  vss  1f
+CWCN  clkn  vss  1f
+CWCC  clkc  vss  3f
+CWVC  vddc  vss  5f
+
+.ends sar_powerdown
