@@ -19,13 +19,16 @@ WAKEUP_SIGNALS = CONVERT_SIGNALS + ["pd", "smp"]
 
 
 def droop(table, conversion, period):
-    """Top-plate error at the end of a conversion against charge conservation from just after sampling.
+    """Top-plate error just before the bit-0 decision against charge conservation from just after sampling.
 
-    The array attenuation is taken as 1, which is within 2% of the residue of at most one LSB.
+    Both points lie in a reset phase of the comparator, as the sampling
+    instant does, so its input charge is the same at both. The array
+    attenuation is taken as 1, which is within 2% of the residue of at most
+    one LSB.
     """
     settled = table.at("top", conversion.sampled + 0.4 * period)
     sampled_input = table.at("vin", conversion.sampled)
-    end = conversion.decided + 0.4 * period
+    end = conversion.decided - 0.05 * period
     expected = settled + table.at("vref", end) * (conversion.code | 1) / 256 - sampled_input
     return table.at("top", end) - expected
 

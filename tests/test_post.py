@@ -77,9 +77,9 @@ def test_worst_code_error_in_both_orders(cases):
 
 
 def test_droop_of_a_known_slope(cases):
-    # 0.05 mV/us over the 7.9 us from 0.4 cycles after sampling to the end of bit 0
+    # 0.05 mV/us over the 7.55 us from 0.4 cycles after sampling to 0.05 cycles before the bit-0 decision
     figures = convert_figures(convert_table(cases, "convert_errors.txt"), THRESHOLD)
-    assert figures["droop_mv"] == pytest.approx(0.05 * 7.9, rel=0.02)
+    assert figures["droop_mv"] == pytest.approx(0.05 * 7.55, rel=0.02)
 
 
 def test_stale_valid_before_decision_is_ignored(cases):

@@ -70,7 +70,7 @@ def run(inputs, codes, valid_shift=None, skip_valid=(), stale_valid=(), droop_mv
         floating = (time >= sample) & (time < start + 10 * PERIOD)
         dac = VREF * (code | 1) / 256
         top[floating] = 0.6 + droop_mv_per_us * 1e-3 * (time[floating] - sample) * 1e6
-        late = floating & (time >= start + 9.5 * PERIOD)
+        late = floating & (time >= start + 9 * PERIOD)
         top[late] += dac - value
 
     pdv = np.zeros_like(time)
