@@ -19,6 +19,10 @@ XN2   pdh   pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 
 XMH   vddc  pdh  vdda vdda sky130_fd_pr__pfet_01v8 w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 $ Ron 1.9 kOhm at tt, L 0.35 because L 0.15 leaks 6.5 nA/um at ff_hot
 
+* vddc is grounded in power-down. Header leakage alone would hold it near
+* vdda, and a latch that settled with cmp high would then fight the clamp.
+XNV   vddc  pdh  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ------------------------------------------------------------------------------
 * Gated local clock
 * ------------------------------------------------------------------------------

@@ -44,6 +44,7 @@ module sar_logic (
     logic [7:0] trial;
     logic       hold_top;
     logic       release_top;
+    logic       compare;
 
     // Next state
     // pd is sampled on every edge, so the first edge with pd low leaves
@@ -133,13 +134,16 @@ module sar_logic (
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             release_top <= 1'b0;
-            cen         <= 1'b0;
+            compare     <= 1'b0;
         end else begin
             release_top <= (state == SAMPLE1) && !pd;
-            cen         <= (state >= SAMPLE1) && (state <= BIT1) && !pd;
+            compare     <= (state >= SAMPLE1) && (state <= BIT1) && !pd;
         end
     end
 
-    assign tsw = hold_top && !release_top;
+    // park closes the top-plate switch and stops the comparator on the edge
+    // that enters power-down, even when pd arrived after the falling edge.
+    assign tsw = park || (hold_top && !release_top);
+    assign cen = compare && !park;
 
 endmodule

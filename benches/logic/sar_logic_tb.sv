@@ -136,12 +136,17 @@ module sar_logic_tb;
         convert_input(255.5);
         convert_input(0.2);
 
-        // pd asserted in every cycle of a conversion, then released 1 ns after an edge
-        for (int cycle = 0; cycle < 10; cycle++) begin
+        // pd asserted in every cycle of a conversion, early and late in the
+        // cycle, then released 1 ns after an edge
+        for (int run = 0; run < 20; run++) begin
+            int cycle;
+            cycle = run % 10;
             input_code = 37.5 + 19 * cycle;
             edge_after(cycle);
+            if (run >= 10)
+                #(PERIOD * 0.7);
             pd = 1'b1;
-            edge_after(1 + cycle % 3);
+            edge_after(1 + run % 3);
             if (!park)
                 fail($sformatf("power-down not entered from cycle %0d", cycle));
             pd = 1'b0;
@@ -167,7 +172,7 @@ module sar_logic_tb;
         convert_input(200.5);
         convert_input(12.5);
 
-        if (checked < 30)
+        if (checked < 40)
             fail($sformatf("only %0d codes checked", checked));
         $display("checked = %0d", checked);
         $display("failures = %0d", failures);

@@ -1,0 +1,147 @@
+shearcap datasheet (draft)
+==========================
+
+1 Description
+-------------
+
+shearcap is an 8-bit, 100 kS/s successive-approximation ADC macro in SKY130.
+The input is sampled on the bottom plates of a single-ended binary-weighted
+array of 256 mortise-tenon MOM units (bt, b0 and 2^i units on bit i) while the
+top plate is held at VCM. The top-plate switch opens first, on the falling
+edge of cycle 1, and that edge is the sampling instant. Eight decisions then
+drive the bottom plates between VREF and ground and compare the top plate
+with VCM. One LSB is VREF/256 = 4.69 mV, and the code is floor(vin/LSB).
+
+2 Pins
+------
+
+Table 1 lists the pins.
+
+.. list-table:: Table 1. Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Notes
+   * - vin
+     - analog in
+     - 0 to 1.2 V
+     - benches drive it through 10 kOhm
+   * - vref
+     - supply
+     - 1.2 V
+     - benches drive it through 10 Ohm; the array draws about 0.84 pC per
+       conversion at code 0
+   * - vcm
+     - analog in
+     - 0.6 V
+     - benches drive it through 1 kOhm
+   * - vdda, vddd, vss
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - clk
+     - in
+     - 1 MHz, 50 %
+     - runs freely, also in power-down
+   * - rst_n
+     - in
+     -
+     - asserted asynchronously, released synchronously to clk
+   * - pd
+     - in
+     -
+     - synchronous to clk
+   * - data[7:0], valid
+     - out
+     -
+     - change together on the rising edge that ends a conversion
+
+3 Timing
+--------
+
+A conversion takes ten cycles. The logic changes its outputs on rising edges
+and the comparator evaluates in the low phase of cycles 2 to 9. Table 2 gives
+the sequence.
+
+.. list-table:: Table 2. Conversion sequence
+   :header-rows: 1
+
+   * - Cycle
+     - Rising edge
+     - Falling edge
+   * - 0
+     - drivers released, input and top-plate switches closed, comparator in
+       reset
+     -
+   * - 1
+     -
+     - top-plate switch opens (sampling instant), comparator enable set
+   * - 2
+     - input switch opens, drivers apply 1000 0000
+     - bit 7 decided
+   * - 3 to 9
+     - previous bit kept or cleared, next trial bit set
+     - bits 6 to 0 decided
+   * - 10 = 0
+     - bit 0 taken, data loaded and valid pulsed for one cycle
+     -
+
+pd is sampled on every rising edge. An edge with pd high abandons any
+conversion, parks the plates on vss, closes the top-plate switch and cuts the
+comparator supply. The first rising edge with pd low starts cycle 0, so
+sampling starts at most one clock period plus a few gate delays after pd falls,
+and the first valid follows ten cycles after sampling starts. The logic clock
+is never gated. Only the comparator clock is, inside sar_powerdown, which
+retimes the enable to the rising edge so that the comparator stays in reset
+through cycles 0 and 1. valid pulses only for a conversion that ran from cycle
+0 to its bit-0 edge without pd or reset, so it never carries a stale or partial
+code. rst_n clears data, valid, the code and every state register, and the
+macro then waits in power-down until pd is low.
+
+4 Blocks
+--------
+
+Table 3 lists the leaf cells. Each is a hand-written SPICE subcircuit except
+sar_unit and sar_array, which scripts type from the unit's Magic extraction.
+
+.. list-table:: Table 3. Leaf cells
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - sar_unit
+     - two-tenon mortise-tenon unit, 3.75 um by 2.04 um: 4.21 fF top to bottom,
+       0.044 fF top to substrate, 2.45 fF bottom to substrate
+   * - sar_array
+     - 256 units with a ring of 68 dummies on vss and estimated wire loads
+   * - sar_input_switch
+     - nine LVT transmission gates and a minimum standard-Vt top-plate switch
+   * - sar_drivers
+     - nine split-gate plate drivers on vref (LVT pull-ups), each of whose
+       gate logic turns one device on only after the other is off, and holds
+       both off while the input switch is closed
+   * - sar_comparator
+     - PMOS-input StrongARM latch with a NOR SR output latch and a 1.1 pF
+       decap on its supply
+   * - sar_powerdown
+     - comparator supply header with a pull-down for power-down, clock gate
+       with its enable register, cmp clamp
+   * - sar_logic
+     - synchronous SAR search and power-down sequencer (SystemVerilog), 142
+       sky130_fd_sc_hd cells after the stock flow
+
+Two tenons make the smallest multiple-tenon unit above the 2.65 fF of the
+smallest cap_mim_m3_1, because one tenon gives 2.12 fF. A met4 rim of the
+bottom plate around the tenon's met4 cap takes the cap's fringe, which the
+shrunk cap alone left on the substrate (9.5 % of the unit).
+
+5 Power-down current
+--------------------
+
+The specification's row counts the current of the analog blocks from vdda,
+vref and vcm. Table 4 adds the other pins at ff_hot with vin at VREF and the
+clock running.
+
+POWERDOWN_TABLE

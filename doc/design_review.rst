@@ -1,0 +1,194 @@
+shearcap design review
+======================
+
+1 Findings on the plan
+----------------------
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and it was fixed where they showed a failing case.
+Table 1 lists each finding with the test or run that covers it. A finding whose
+test is not built yet says so, and its part stands in signoff/pending.
+
+.. list-table:: Table 1. Findings on the plan
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A NAND SR latch reads both StrongARM outputs low in reset as cmp high,
+       so a decision is lost at the sampling edge (code 192 read as 0 at ff_hot).
+     - high
+     - NOR SR latch that holds through the reset phase.
+     - offset bench figure cmp_hold_mv at every corner it runs, and the
+       convert codes at every corner.
+   * - R2
+     - pd released 1 ns after an edge took two edges through a clock gate
+       enabled from the pd register, so sampling began 2.0 us after release.
+     - high
+     - The logic clock is not gated at all (section 2, finding S1). The state
+       register leaves power-down on the first edge at which pd is low.
+     - wakeup bench, pd released 1 ns after a rising edge, wakeup.start_us at
+       every corner.
+   * - R3
+     - data held through reset stays unknown in the reset test.
+     - medium
+     - rst_n clears data, valid, the code register and every state flop.
+     - logic bench, row logic_reset (logic.unknowns).
+   * - R4
+     - valid at every cycle 0 carried a stale or partial code after release
+       or reset, shifting every later code against its input.
+     - medium
+     - valid pulses only from the bit-0 edge of a conversion that pd and
+       reset did not abandon (section 2, finding S2). Post scripts pick each
+       code by time from the valid that follows its own bit-0 decision.
+     - logic bench (pd in every cycle, reset mid-conversion), wakeup bench
+       (no valid in power-down, first valid ten cycles after sampling
+       starts), convert.
+   * - R5
+     - Standard-Vt PMOS has almost no gate drive at ss_cold, so a 1.14 V
+       input after 0.99 V reads about 6 LSB low.
+     - high
+     - LVT devices in the input gates, the driver pull-ups and the comparator
+       pair; standard-Vt top-plate switch and header.
+     - switch_settle and driver_settle at ss_cold (make blocks), convert and
+       wakeup at ss_cold.
+   * - R6
+     - The power-down row leaves out vin and the logic.
+     - medium
+     - The row is kept. The powerdown bench also prints vin_na and vddd_na,
+       and the flow bench prints the routed logic's leakage at its hot fast
+       Liberty corner (flow.leakage_na).
+     - powerdown bench, flow bench, datasheet section on power-down.
+   * - R7
+     - Top-plate drift and routing ratio error together breach the linearity
+       yield at ff_hot.
+     - high
+     - Ratio error and drift below 0.2 LSB at the bit-7 transition, and the
+       model applies the corner's leakage at each decision time.
+     - Not built yet. The model is pending.
+   * - R8
+     - The DC budget used half the float time and had no routing line.
+     - low
+     - 8 us of float time and a routing line in the budget.
+     - convert prints the top-plate droop over each conversion (droop_mv).
+   * - R9
+     - No cap_mim_m3_1 unit equals a 2 fF unit.
+     - medium
+     - Unit of at least 2.65 fF.
+     - cts bench prints unit_ff. The area comparison against an equal MIM
+       array is not built yet (it needs the drawn array).
+   * - R10
+     - The CI time counted two of nine benches.
+     - medium
+     - CPU table for every bench, bisection in one run for the offset,
+       circuit faults on short benches.
+     - README gives the CPU time of one conversion and the CI wall time.
+
+2 Findings on the power-down sequence
+-------------------------------------
+
+Two further cases were found in the plan's power-down sequence by reading the
+plan against the specification. Both held for the plan, and the design
+was changed as Table 2 states.
+
+.. list-table:: Table 2. Findings on the power-down sequence
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A logic clock gate enabled from pd closes when pd rises just after an
+       edge in mid-conversion, so the state register never enters power-down.
+       On release the converter finishes a meaningless code and samples
+       about 5 us late. pd in cycle 0 leaves valid high through power-down.
+     - high
+     - The logic clock runs freely. Only the comparator clock is gated.
+     - logic bench (pd asserted in each of the ten cycles), wakeup bench
+       (pd asserted in cycle 5 of a running conversion).
+   * - S2
+     - A done flag set and tested on the same bit-0 edge suppresses the first
+       conversion after release or reset.
+     - high
+     - The bit-0 edge loads the finished code and pulses valid without a
+       flag.
+     - logic bench and wakeup bench (first valid exactly ten cycles after
+       sampling starts), planted fault valid_waits_for_done.
+
+3 Findings on the changed plan
+------------------------------
+
+The plan as changed by the design (the free-running logic clock, valid without
+a flag, the comparator held in reset through sampling by a retimed enable, the
+two-tenon unit and the array's routing) was reviewed again by a reviewer who
+had only the specification and the changed plan. The reviewer worked cases
+with short ngspice runs of kit devices, since the circuits themselves were not
+given. Table 3 lists the findings and what became of each.
+
+.. list-table:: Table 3. Findings on the changed plan
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In power-down the header's leakage holds vddc near vdda. A comparator
+       whose latch settled with cmp high then fights the cmp clamp, which
+       pulls vddc down and draws 31 to 70 nA from vdda at ff_hot in about
+       half of all parts.
+     - medium
+     - An NMOS in sar_powerdown grounds vddc while pd is high, so the
+       comparator and its latch are unpowered and the clamp has nothing to
+       fight.
+     - powerdown bench at ff_hot, nominal matching only. A mismatch run of
+       the powerdown bench has not been made.
+   * - C2
+     - A retiming register clocked through power-down would draw about 40 nA
+       at ff_hot (estimated from a kit flip-flop).
+     - medium
+     - None needed. The register's local clock is NAND(clk, NOT pd), which is
+       static in power-down.
+     - powerdown bench at ff_hot with the clock running.
+   * - C3
+     - pd asserted after the falling edge of cycle 1 left tsw open for half a
+       cycle after the plates were parked, so the top plate sat near -0.4 V
+       for 500 ns.
+     - medium
+     - tsw is forced closed by park, and cen is forced low by park, on the
+       edge that enters power-down. The plates are still parked on that same
+       edge, so the top plate is pulled to about vcm - vin for the time
+       constant of the top-plate switch (about 30 ns), limited near -0.5 V by
+       the switch's junction. That remainder is accepted and stays open.
+     - logic bench (pd asserted early and late in each of the ten cycles).
+       The remaining undershoot has no bench.
+   * - C4
+     - The reference charge budget leaves out the bottom-plate capacitance
+       (2.45 fF a unit), so the reference draws 0.17 to 0.22 uW against a
+       0.15 uW target.
+     - low
+     - The budget line is taken from the convert bench's measured total,
+       0.65 uW at tt for analog and reference together.
+     - convert bench, power row.
+   * - C5
+     - The plan's CPU table does not add up to its stated total.
+     - low
+     - The README gives the measured time of the CI run and of one
+       conversion.
+     - README, section on run time.
+
+The reviewer also checked and found sound: release 1 ns after an edge (cycle 0
+starts 999 ns later), the comparator clock at the edges of cycles 2 and 10 (no
+glitch), the top-plate switch's settling, leakage and charge injection, the
+lowest top-plate voltage in normal conversions (+8 mV at vin = 1.2 V), the LVT
+input gates at ss_cold, the noise, mismatch and DNL budgets, and the
+top-plate-to-substrate budget.
