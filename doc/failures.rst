@@ -32,18 +32,83 @@ Each note gives a failure met during design, its cause and its fix.
    instead of the planned 0.77 pF, and the block benches use the larger
    unit.
 
-2 Logic
+2 Comparator and power-down block
+---------------------------------
+
+2.1 Latch offset reached the input
+   With a strong tail switch, or even a 1 um one, the pair's drains tracked
+   the tail and 0.8 to 1.4 of the cross-coupled PMOS threshold mismatch
+   appeared at the input. An always-on L 4 limiter (2.3 uA at tt) beside the
+   clocked tail switch lengthens integration and brings that share to 0.45.
+
+2.2 NOR latch leakage in reset
+   The NOR latch's PMOS at L 0.15 leaked 37 nA at ff_hot during every reset
+   phase. They are now L 0.35.
+
+2.3 vddc droop at reset
+   About 20 fC leave vddc through the n-wells at each reset, which first
+   dipped cmp by 93 mV. A 1.1 pF MOS decap on vddc holds the dip to 11 to
+   18 mV (offset bench figure cmp_hold_mv).
+
+2.4 Pair charge left on the top plate
+   A comparator clock gated as clk AND cen left the comparator evaluating
+   through the sampling cycles, so the pair's channel charge was on the top
+   plate at the sampling instant and left it at the first reset, about
+   -30 mV at ff_hot. The enable is now retimed to the rising edge inside
+   sar_powerdown, and the comparator is held in reset through cycles 0 and 1.
+
+2.5 Latch fighting the clamp in power-down
+   The off header's leakage kept vddc near vdda in power-down, so a latch
+   that had settled with cmp high fought the cmp clamp and drew tens of nA at
+   ff_hot. An NMOS now grounds vddc while pd is high.
+
+3 Input switch and drivers
+--------------------------
+
+3.1 Short standard-Vt PMOS leakage at ff_hot
+   pfet_01v8 at L 0.15 and 1.98 V leaks 3.7 nA at W 0.42 um and 57 nA at
+   W 1 um at ff_hot, and the drivers drew 150 nA and the switch 60 nA from
+   vdda in power-down. Every pull-up of the gate logic is now pfet_01v8_hvt.
+
+3.2 Input gates closed before the drivers released
+   At ss_cold the input gates closed about 0.45 ns before the drivers let
+   go of the plates. A 2 um long NMOS in the first gate-drive inverter
+   delays the closing edge alone.
+
+4 Logic
 -------
 
-2.1 valid in power-down
+4.1 valid in power-down
    With pd asserted during cycle 9, the bit-0 edge both entered power-down
    and pulsed valid. The logic bench caught it. The bit-0 edge now gives
    valid only while pd is low, so pd in any cycle abandons the conversion.
 
-3 Benches
+4.2 Top-plate switch open after entry into power-down
+   pd asserted after the falling edge of cycle 1 let the falling-edge
+   register open tsw on that edge, and the next rising edge entered power-down
+   with tsw still open, so the parked plates pulled the floating top plate
+   below ground for half a cycle. tsw and cen are now forced by park.
+
+5 Benches
 ---------
 
-3.1 A measured parameter ran the analysis twice
+5.1 A wrong decision at the default tolerance
+   At ff_hot, code 144 read 143 in the convert bench: the bit-4 decision, with
+   -2.7 mV on the comparator, went the wrong way. The same decision with a
+   0.2 ns step, or with reltol = 1e-4 at the 5 ns step, came out right. Every
+   simulation now runs at reltol = 1e-4.
+
+5.2 Settling read at the tsw edge
+   The switch settling bench first read the sampled charge at the 50 % point
+   of the tsw edge, where the switch still conducts, and showed a false
+   0.057 LSB error. It now takes the charge balance 2 ns before and 300 ns
+   after the edge.
+
+5.3 Offset from a coarse step
+   A 5 ns step in the offset bench gave a false -12.5 mV offset. The bench
+   runs at 0.5 ns, which agrees with 0.2 ns.
+
+5.4 A measured parameter ran the analysis twice
    A ``.meas ... param=`` line that names deck parameters made ngspice 45
    run the transient a second time after the measures, and the second pass
    reported the measure as failed. Power is now computed in the control
