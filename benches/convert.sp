@@ -32,6 +32,9 @@ set wr_vecnames
 save vins vin vref vcm clk valid data7 data6 data5 data4 data3 data2 data1 data0
 + xadc.top xadc.tsw xadc.cen xadc.smp vdda vrefs vcms i(vdda) i(vrefs) i(vcms)
 tran 5n 92.2u
+* CPU seconds of the transient (ngspice times it with getrusage); the run
+* holds 9.22 conversions, so one conversion takes this figure over 9.22
+rusage trantime
 
 * Analog and reference power over the eight conversions after the warm-up
 let supply = -v(vdda)*i(vdda) - v(vrefs)*i(vrefs) - v(vcms)*i(vcms)
