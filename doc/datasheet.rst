@@ -144,4 +144,33 @@ The specification's row counts the current of the analog blocks from vdda,
 vref and vcm. Table 4 adds the other pins at ff_hot with vin at VREF and the
 clock running.
 
-POWERDOWN_TABLE
+.. list-table:: Table 4. Power-down current at ff_hot (1.98 V, 85 C), vin at VREF, clock running (run CI-1, the clean-clone CI run of 2026-12-24)
+   :header-rows: 1
+
+   * - Pin
+     - Current
+     - Source
+   * - vdda, vref and vcm (the specification's row)
+     - 1.26 nA
+     - powerdown bench, current_na
+   * - vin
+     - 2.25 nA
+     - powerdown bench, vin_na: junction leakage of the nine open input
+       switches
+   * - vddd, clock buffers
+     - 42 nA
+     - powerdown bench, vddd_na: the transistor-level sky130_fd_sc_hd buffers
+       between the logic and the analog blocks, with the clock toggling
+   * - vddd, logic
+     - about 1.7 uA
+     - the flow's leakage_na of 1705.6 nA: OpenSTA's leakage power of the
+       routed logic under the ff_100C_1v95 Liberty, over 1.95 V (256 logic
+       cells, 109 of them timing-repair buffers, and 70 tap cells); it is not
+       simulated, it is the worst
+       Liberty corner at 100 C rather than 85 C, and it leaves out the clock
+       tree's switching power while the clock runs
+
+The logic's vddd leakage is more than a thousand times the analog current. The
+specification's row counts only vdda, vref and vcm, so the row is met, but an
+integrator who budgets a sleeping node should gate vddd or stop the clock as
+well as assert pd.

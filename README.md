@@ -17,7 +17,31 @@ shearcap is an 8-bit, 100 kS/s successive-approximation ADC hard macro in SKY130
 
 Table 1 gives the figures of the specification's rows. Each was made by `signoff run signoff/shearcap.toml` in the clean-clone run of `.ci/run` recorded in the last column, on the schematic netlists with the array's estimated wire loads (the array is not drawn yet). The full table of that run is build/signoff/shearcap/spec/table.md.
 
-RESULTS_TABLE
+The run named CI-1 below is the clean-clone `.ci/run` of 2026-12-24 on commit a381092, with an empty HOME: `signoff run` ended SIGNOFF OPEN, 13 of 16 rows met and both planted faults caught.
+
+Table 1. Figures of the specification's rows (run CI-1, schematic netlists).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| convert_tt: worst code error of eight DC inputs, 5 % to 95 % of VREF | at most 1 LSB | 0 | | | met |
+| convert: the same at every corner (to be judged on the extracted array) | at most 1 LSB | 0 | 0 | 0 | met on the schematic array |
+| power: analog and reference power at 100 kS/s | at most 2 uW | 0.648 | 0.562 (not a row) | 0.767 (not a row) | met |
+| power_stretch (stretch goal) | at most 1 uW | 0.648 | | | met |
+| powerdown: analog current from vdda, vref and vcm | at most 250 nA | | | 1.26 | met |
+| wakeup_time: pd release to the start of sampling | at most 2 us | 1.0014 | 1.0017 | 1.0013 | met |
+| wakeup_error: first conversion after wake-up against a steady one | at most 1 LSB | 0 | 0 | 0 | met |
+| offset: comparator offset, mean and 3 sigma of 20 mismatch samples | within +-65 mV | -31.2 to 21.5 (mean -4.8, sigma 8.8) | | | met |
+| cts: top plate to all but the switched bottom plates | at most 2 % | 1.30 | | | met on the schematic array |
+| linearity: draws of 200 with DNL and INL within 0.5 LSB (model) | at least 95 % | | | | not measured: no model yet |
+| sndr: median SNDR of a -1 dBFS sine (model) | at least 46 dB | | | | not measured: no model yet |
+| agreement: model codes against the transistors | at most 1 LSB | | | | not measured: no agreement bench yet |
+| logic: failed checks of the logic bench | 0 | 0 | | | met |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | met |
+| route: routing violations of the logic | 0 | 0 | | | met |
+| slack_slow: worst slack, slow Liberty corner, 5 % derate | at least 0 ns | 2.61 | | | met |
+| slack_fast: worst slack, fast Liberty corner, 5 % derate | at least 0 ns | 0.177 | | | met |
+
+In the same run the convert bench printed a top-plate droop over the conversion of 0.14 mV at tt, 0.10 mV at ss_cold and 0.19 mV at ff_hot, and every one of the eight codes equal to floor(vin/LSB) at all three corners. The wakeup bench gave the first valid ten clock cycles after sampling starts at every corner. The slack figures are hold slacks; setup slack is 194 ns (slow) and 197 ns (fast) of the 1 us clock. The flow's two rows come from the stock flow's own Liberty corners, so the column tt above stands for no SPICE corner.
 
 The rows still open, and the parts of the specification not built yet, are listed in signoff/pending, which CI prints.
 
@@ -49,7 +73,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 ## Run time
 
-CPU_TIMES
+In run CI-1 on this 8-core machine, `.ci/run` took 253 s of wall time (4 min 13 s; 23 min 17 s of user CPU across parallel ngspice runs, one thread each), of which `signoff run` reported 236 s for the specification rows and 13 s for the planted faults.
+
+The convert bench simulates 92.2 us, one warm-up conversion and eight measured ones (9.22 conversion periods). ngspice timed its transient at 156.6 s of CPU at tt, 155.2 s at ss_cold and 151.6 s at ff_hot (`rusage trantime` in the run log), so one conversion at transistor level with the logic co-simulated costs about 17 CPU seconds (156.6 s / 9.22 = 17.0 s at tt).
 
 ## Documents
 
