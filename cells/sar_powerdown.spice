@@ -4,13 +4,19 @@
 
 .subckt sar_powerdown clk cen pd clkc vddc cmp vdda vss
 
+* Sizes: every gate below stays powered from vdda in power-down, so its off
+* PMOS leaks into the specification's row. Unless a device says otherwise,
+* an NMOS is the minimum W 0.42 L 0.15 and a PMOS W 0.42 L 0.35, because a
+* standard-Vt PMOS at L 0.15 leaks 3.7 nA at W 0.42 at ff_hot. The gates
+* drive only a few fF of local wire and gate.
+
 * ------------------------------------------------------------------------------
 * Power-down buffer
 * ------------------------------------------------------------------------------
 
-XP1   pdb   pd   vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1   pdb   pd   vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W 0.84: pdb drives four gates, eight device gates
 XN1   pdb   pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2   pdh   pdb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2   pdh   pdb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W 0.84: pdh drives the 4 um header gate
 XN2   pdh   pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
@@ -67,8 +73,8 @@ XP11  sa    ckb  mb   vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 
 XN11  sa    ck   mb   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cenr = NOR(sa, pdh)
-XP12  n3    pdh  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP13  cenr  sa   n3   vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP12  n3    pdh  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W 0.84: two PMOS in series
+XP13  cenr  sa   n3   vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W 0.84: two PMOS in series
 XN12  cenr  sa   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN13  cenr  pdh  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -95,7 +101,7 @@ XN18  clkn  open n5   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 XN19  n5    pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clkc = NOT clkn
-XP20  clkc  clkn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP20  clkc  clkn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W 0.84: clkc drives the comparator's tail switch and four reset NMOS
 XN20  clkc  clkn vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
