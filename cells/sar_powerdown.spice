@@ -6,9 +6,10 @@
 
 * Sizes: every gate below stays powered from vdda in power-down, so its off
 * PMOS leaks into the specification's row. Unless a device says otherwise,
-* an NMOS is the minimum W 0.42 L 0.15 and a PMOS W 0.42 L 0.35, because a
-* standard-Vt PMOS at L 0.15 leaks 3.7 nA at W 0.42 at ff_hot. The gates
-* drive only a few fF of local wire and gate.
+* an NMOS is the minimum W 0.42 L 0.15 and a PMOS W 0.42 L 0.35: an off
+* pfet_01v8 of W 0.42 with 1.98 V across it leaks 13 nA at L 0.15 and
+* 0.01 nA at L 0.35 at ff_hot (one-device operating point). The gates drive
+* only a few fF of local wire and gate.
 
 * ------------------------------------------------------------------------------
 * Power-down buffer
@@ -23,7 +24,7 @@ XN2   pdh   pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 * Comparator supply header
 * ------------------------------------------------------------------------------
 
-XMH   vddc  pdh  vdda vdda sky130_fd_pr__pfet_01v8 w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 $ Ron 1.9 kOhm at tt, L 0.35 because L 0.15 leaks 6.5 nA/um at ff_hot
+XMH   vddc  pdh  vdda vdda sky130_fd_pr__pfet_01v8 w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 $ Ron 1.9 kOhm at tt; off at ff_hot it leaks 0.005 nA at L 0.35 and 137 nA at L 0.15
 
 * vddc is grounded in power-down. Header leakage alone would hold it near
 * vdda, and a latch that settled with cmp high would then fight the clamp.

@@ -1,7 +1,12 @@
 shearcap design failures
 ========================
 
-Each note gives a failure met during design, its cause and its fix.
+Each note gives a failure met during design, its cause and its fix. A
+figure in a note comes from a design-time run, on the circuit before its
+fix, of the bench or tool that the note names (for the unit, the Magic
+extraction of ``make unit``); those runs were not kept and were not repeated
+on the final circuit, except the device leakages of note 3.1, which were
+re-run as one-device operating points on 2026-12-24.
 
 1 Unit capacitor
 ----------------
@@ -66,9 +71,11 @@ Each note gives a failure met during design, its cause and its fix.
 --------------------------
 
 3.1 Short standard-Vt PMOS leakage at ff_hot
-   pfet_01v8 at L 0.15 and 1.98 V leaks 3.7 nA at W 0.42 um and 57 nA at
-   W 1 um at ff_hot, and the drivers drew 150 nA and the switch 60 nA from
-   vdda in power-down. Every pull-up of the gate logic is now pfet_01v8_hvt.
+   An off pfet_01v8 at L 0.15 with 1.98 V across it leaks 13 nA at W 0.42 um
+   and 80 nA at W 1 um at ff_hot (ff, 85 C; one-device operating points),
+   and the drivers drew 150 nA and the switch 60 nA from vdda in power-down
+   (powerdown bench at ff_hot). Every pull-up of the gate logic is now
+   pfet_01v8_hvt, which leaks 0.36 nA at W 0.42 um and L 0.15.
 
 3.2 Input gates closed before the drivers released
    At ss_cold the input gates closed about 0.45 ns before the drivers let
