@@ -32,7 +32,8 @@ Table 1 lists the pins.
      - supply
      - 1.2 V
      - benches drive it through 10 Ohm; the array draws about 0.84 pC per
-       conversion at code 0
+       conversion at code 0 (driver_settle bench at ss_cold, ``make blocks``
+       of 2026-12-24)
    * - vcm
      - analog in
      - 0.6 V
@@ -105,6 +106,8 @@ macro then waits in power-down until pd is low.
 
 Table 3 lists the leaf cells. Each is a hand-written SPICE subcircuit except
 sar_unit and sar_array, which scripts type from the unit's Magic extraction.
+The unit's capacitances are those of the extraction in run CI-1, and the
+logic's cell count is that of the stock flow in the same run.
 
 .. list-table:: Table 3. Leaf cells
    :header-rows: 1
@@ -129,13 +132,16 @@ sar_unit and sar_array, which scripts type from the unit's Magic extraction.
      - comparator supply header with a pull-down for power-down, clock gate
        with its enable register, cmp clamp
    * - sar_logic
-     - synchronous SAR search and power-down sequencer (SystemVerilog), 142
-       sky130_fd_sc_hd cells after the stock flow
+     - synchronous SAR search and power-down sequencer (SystemVerilog), 256
+       sky130_fd_sc_hd logic cells after the stock flow (35 flip-flops, 109
+       timing-repair buffers), besides tap and fill cells
 
 Two tenons make the smallest multiple-tenon unit above the 2.65 fF of the
 smallest cap_mim_m3_1, because one tenon gives 2.12 fF. A met4 rim of the
 bottom plate around the tenon's met4 cap takes the cap's fringe, which the
-shrunk cap alone left on the substrate (9.5 % of the unit).
+shrunk cap alone left on the substrate (9.5 % of the unit). These two figures
+come from design-time Magic extractions of earlier drawings, which were not
+kept (design failure notes 1.1 and 1.5).
 
 5 Power-down current
 --------------------

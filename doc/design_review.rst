@@ -7,7 +7,9 @@ shearcap design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and it was fixed where they showed a failing case.
 Table 1 lists each finding with the test or run that covers it. A finding whose
-test is not built yet says so, and its part stands in signoff/pending.
+test is not built yet says so, and its part stands in signoff/pending. A
+figure in a failing case is the reviewers' estimate for the plan, or a short
+run of kit devices where the section says so, not a figure of the design.
 
 .. list-table:: Table 1. Findings on the plan
    :header-rows: 1
@@ -177,7 +179,8 @@ given. Table 3 lists the findings and what became of each.
        0.15 uW target.
      - low
      - The budget line is taken from the convert bench's measured total,
-       0.65 uW at tt for analog and reference together.
+       0.65 uW at tt for analog and reference together (run CI-1 of the
+       README's results).
      - convert bench, power row.
    * - C5
      - The plan's CPU table does not add up to its stated total.
