@@ -75,3 +75,23 @@ def worst_error(codes, ideals):
         raise ValueError("codes and ideal codes differ in number or are empty")
     errors = [code - ideal for code, ideal in zip(codes, ideals)]
     return max(errors, key=abs)
+
+
+def transfer_fit(volts, codes, vref):
+    """Offset and gain error in LSB from a straight line through the codes.
+
+    The line code + 1/2 = gain * vin / LSB + offset is fitted by least squares,
+    so an ideal converter gives 0 and 0 when its inputs are spread over
+    fractions of an LSB. The gain error is the line's error at full scale less
+    its offset. With eight inputs the quantisation alone leaves about 0.2 LSB
+    of spread on the offset and 0.4 LSB on the gain.
+    """
+    volts = np.asarray(volts, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if volts.ndim != 1 or volts.shape != codes.shape or len(volts) < 3:
+        raise ValueError("the fit needs at least three inputs, each with its code")
+    if np.ptp(volts) < vref / 4:
+        raise ValueError("the inputs span less than a quarter of the range")
+    lsb = vref / 2**BITS
+    gain, offset = np.polyfit(volts / lsb, codes + 0.5, 1)
+    return float(offset), float((gain - 1) * 2**BITS)

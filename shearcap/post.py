@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .codes import complete, conversions, clock_period, ideal_code, worst_error
+from .codes import complete, conversions, clock_period, ideal_code, transfer_fit, worst_error
 from .waveform import WaveformError, crossings, read_table
 
 VREF = 1.2
@@ -42,10 +42,12 @@ def convert_figures(table, threshold, expected_conversions=9):
     # The first conversion warms the array up and is not judged.
     judged = found[1:]
     codes = [conversion.code for conversion in judged]
-    ideals = [ideal_code(table.at("vins", conversion.sampled), VREF) for conversion in judged]
+    volts = [table.at("vins", conversion.sampled) for conversion in judged]
+    ideals = [ideal_code(value, VREF) for value in volts]
     figures = {f"code{index}": code for index, code in enumerate(codes, start=1)}
     figures |= {f"ideal{index}": ideal for index, ideal in enumerate(ideals, start=1)}
     figures["error_lsb"] = abs(worst_error(codes, ideals))
+    figures["offset_error_lsb"], figures["gain_error_lsb"] = transfer_fit(volts, codes, VREF)
     figures["droop_mv"] = max(abs(droop(table, conversion, period)) for conversion in judged) * 1e3
     return figures
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from shearcap.codes import MissingCode, conversions, ideal_code, worst_error
+from shearcap.codes import MissingCode, conversions, ideal_code, transfer_fit, worst_error
 from shearcap.post import CONVERT_SIGNALS, INNER, WAKEUP_SIGNALS, convert_figures, main, wakeup_figures
 from shearcap.waveform import WaveformError, crossings, read_table
 
@@ -45,6 +45,64 @@ def test_worst_error_rejects_unequal_lists():
         worst_error([1, 2], [1])
     with pytest.raises(ValueError):
         worst_error([], [])
+
+
+# ------------------------------------------------------------------------------
+# Offset and gain error
+# ------------------------------------------------------------------------------
+
+def converter(volts, offset_lsb=0.0, gain_error_lsb=0.0):
+    """Codes of a converter whose transitions are shifted and scaled."""
+    import numpy as np
+
+    lsb = 1.2 / 256
+    scaled = np.asarray(volts) / lsb * (1 + gain_error_lsb / 256) + offset_lsb
+    return np.clip(np.floor(scaled), 0, 255).astype(int)
+
+
+def spread(count):
+    import numpy as np
+
+    lsb = 1.2 / 256
+    return (13 + np.arange(count) * 229 / (count - 1) + np.linspace(0.05, 0.95, count)) * lsb
+
+
+def test_fit_of_an_ideal_converter_is_zero():
+    volts = spread(64)
+    offset, gain = transfer_fit(volts, converter(volts), 1.2)
+    assert offset == pytest.approx(0, abs=0.05)
+    assert gain == pytest.approx(0, abs=0.1)
+
+
+def test_fit_finds_offset_with_its_sign():
+    volts = spread(64)
+    assert transfer_fit(volts, converter(volts, offset_lsb=2.0), 1.2)[0] == pytest.approx(2.0, abs=0.05)
+    assert transfer_fit(volts, converter(volts, offset_lsb=-2.0), 1.2)[0] == pytest.approx(-2.0, abs=0.05)
+
+
+def test_fit_finds_gain_error_with_its_sign():
+    volts = spread(64)
+    offset, gain = transfer_fit(volts, converter(volts, gain_error_lsb=4.0), 1.2)
+    assert gain == pytest.approx(4.0, abs=0.15)
+    assert offset == pytest.approx(0, abs=0.05)
+    assert transfer_fit(volts, converter(volts, gain_error_lsb=-4.0), 1.2)[1] == pytest.approx(-4.0, abs=0.15)
+
+
+def test_fit_of_eight_inputs_is_within_its_quantisation_spread():
+    volts = spread(8)
+    offset, gain = transfer_fit(volts, converter(volts, offset_lsb=-1.5, gain_error_lsb=3.0), 1.2)
+    assert offset == pytest.approx(-1.5, abs=0.35)
+    assert gain == pytest.approx(3.0, abs=0.7)
+
+
+def test_fit_rejects_missing_or_narrow_inputs():
+    volts = spread(8)
+    with pytest.raises(ValueError):
+        transfer_fit(volts[:2], converter(volts[:2]), 1.2)
+    with pytest.raises(ValueError):
+        transfer_fit(volts, converter(volts)[:7], 1.2)
+    with pytest.raises(ValueError):
+        transfer_fit(volts[:3] * 0.1, converter(volts[:3] * 0.1), 1.2)
 
 
 def test_crossings_tell_rising_from_falling():
