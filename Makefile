@@ -30,7 +30,8 @@ unit:
 	$(PYTHON) layout/type_unit.py --build $(BUILD)/layout --out cells/sar_unit.spice
 
 array: unit
-	$(PYTHON) layout/type_array.py --unit cells/sar_unit.spice --out cells/sar_array.spice
+	$(PYTHON) layout/sar_array.py --out $(BUILD)/layout
+	$(PYTHON) layout/type_array.py --out cells/sar_array.spice
 
 # ------------------------------------------------------------------------------
 # Logic
