@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: install all gmid unit array rtl logic blocks test signoff clean
+.PHONY: install all gmid unit array lvs rtl logic blocks test signoff clean
 
 all: unit array rtl
 
@@ -33,6 +33,11 @@ array: unit
 	$(PYTHON) layout/sar_array.py --out $(BUILD)/layout
 	$(PYTHON) layout/type_array.py --out cells/sar_array.spice
 
+# signoff's LVS flattens the array, so netgen runs here with the unit as a
+# black box
+lvs: array
+	$(PYTHON) layout/lvs_array.py --gds $(BUILD)/layout/sar_array.gds --schematic cells/sar_array.spice --out $(BUILD)/lvs
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
@@ -58,9 +63,10 @@ blocks:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: all
+test: all lvs
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/shearcap.toml
+	$(SIGNOFF) run signoff/sar_array.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -79,8 +79,9 @@ let c_ts_ff = q_ts[last] / step * 1e15
 let c_array_ff = c_bt_ff + c_b0_ff + c_b1_ff + c_b2_ff + c_b3_ff + c_b4_ff + c_b5_ff + c_b6_ff + c_b7_ff
 let ratio_pct  = 100 * c_ts_ff / c_array_ff
 
-* b0 has no routing coupling to top in the estimate, so its unit stands alone
-let unit_ff = c_b0_ff
+* The bt, b0 and b1 units sit beside the met4 spine and carry about 0.13 fF
+* more than a unit inside a row, so the unit is the mean over all 256.
+let unit_ff = c_array_ff / 256
 
 echo "ratio_pct = $&ratio_pct"
 echo "c_array_ff = $&c_array_ff"
