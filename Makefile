@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: install all gmid unit array lvs rtl logic blocks test signoff clean
+.PHONY: install all gmid unit array lvs figure rtl logic blocks test signoff clean
 
 all: unit array rtl
 
@@ -37,6 +37,9 @@ array: unit
 # black box
 lvs: array
 	$(PYTHON) layout/lvs_array.py --gds $(BUILD)/layout/sar_array.gds --schematic cells/sar_array.spice --out $(BUILD)/lvs
+
+figure: array
+	$(PYTHON) layout/plot_array.py --gds $(BUILD)/layout/sar_array.gds --out doc/figures/sar_array_layout.png
 
 # ------------------------------------------------------------------------------
 # Logic
