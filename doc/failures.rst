@@ -120,3 +120,29 @@ re-run as one-device operating points on 2026-12-24.
    run the transient a second time after the measures, and the second pass
    reported the measure as failed. Power is now computed in the control
    section from the saved vectors.
+
+6 Capacitor array
+-----------------
+
+6.1 No room for via1 on a minimum track
+   The first floorplan put five 0.14 um met1 tracks in a 1.54 um channel
+   under each row, but a via1 needs 0.055 um of met1 on both sides, so a
+   track that takes a stub is 0.26 um wide. The placement holds four bits in
+   each half row, so a channel now holds four 0.26 um tracks in 1.74 um.
+
+6.2 Empty netlist from Magic's hierarchical extraction
+   ``ext2spice hierarchy on`` wrote an empty sar_array. Labels read from GDS
+   are not ports, ``port makeall`` made none until the box lay on the cell,
+   and a unit that holds only parasitic capacitance is not written as a
+   subcircuit. The LVS script selects each cell before ``port makeall`` and
+   writes the unit as an abstract view with ``ext2spice blackbox on``.
+
+6.3 No substrate pin on the abstract unit
+   The abstract unit has the pins top and bot only, so netgen gave it a
+   proxy pin for sub and left 324 nets unmatched. The LVS script gives each
+   unit the substrate node named in the array's extraction, which is vss
+   only while the guard ring ties the substrate.
+
+6.4 netgen's exit status
+   ``netgen -batch lvs`` returned 0 on a mismatch. ``make lvs`` reads the
+   final result from netgen's report instead.
