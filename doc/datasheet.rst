@@ -105,7 +105,9 @@ macro then waits in power-down until pd is low.
 --------
 
 Table 3 lists the leaf cells. Each is a hand-written SPICE subcircuit except
-sar_unit and sar_array, which scripts type from the unit's Magic extraction.
+sar_unit, which a script types from the unit's Magic extraction, and
+sar_array, whose schematic of unit instances a script types from the bit map
+of the drawn array.
 The unit's capacitances are those of the extraction in run CI-1, and the
 logic's cell count is that of the stock flow in the same run.
 
@@ -118,7 +120,8 @@ logic's cell count is that of the stock flow in the same run.
      - two-tenon mortise-tenon unit, 3.75 um by 2.04 um: 4.21 fF top to bottom,
        0.044 fF top to substrate, 2.45 fF bottom to substrate
    * - sar_array
-     - 256 units with a ring of 68 dummies on vss and estimated wire loads
+     - 256 units with a ring of 68 dummies on vss, drawn; every bench
+       simulates its flat Magic extraction (Section 6)
    * - sar_input_switch
      - nine LVT transmission gates and a minimum standard-Vt top-plate switch
    * - sar_drivers
@@ -180,3 +183,100 @@ The logic's vddd leakage is more than a thousand times the analog current. The
 specification's row counts only vdda, vref and vcm, so the row is met, but an
 integrator who budgets a sleeping node should gate vddd or stop the clock as
 well as assert pd.
+
+6 Capacitor array
+-----------------
+
+The array is drawn by layout/sar_array.py. The 256 units fill a 16 by 16 core
+on a 4.05 um by 3.78 um grid inside one ring of dummy units, whose three plates
+are tied to vss. One quadrant of the bit map is mirrored about both centre
+lines, so every bit from b2 up is centred exactly and bt and b0 lie half a
+pitch either side of the centre. b7 takes every second unit of each row. The
+top plate is met4 alone. It runs along each row as bridges between the units'
+necks and joins one spine in a 1.5 um gap at the middle column, which leaves
+the array at the top. Each unit drops a met2 stub to its bit's met1 track in
+the 1.74 um channel under its row. The tracks stop short of the spine and run
+out under the dummy ring to met2 trunks at both sides, which a met1 bus joins
+below the array. A p-tap guard ring on vss ties the substrate. Figure 1 shows
+the layout.
+
+.. figure:: figures/sar_array_layout.png
+
+   Figure 1. sar_array (plotted from the GDS by layout/plot_array.py)
+
+Table 5 gives the array's capacitances from the cts bench on the flat
+extraction (``signoff sim signoff/shearcap.toml cts --corner tt`` of
+2026-12-24). Each bit's error is taken against its weight times the mean unit,
+the array's total over 256 (4.2386 fF). The bt, b0 and b1 units sit beside the
+spine and carry about 0.13 fF more than a unit inside a row.
+
+.. list-table:: Table 5. Extracted array capacitances at tt (cts bench)
+   :header-rows: 1
+
+   * - Terminal
+     - Capacitance to top
+     - Error against the mean unit
+   * - bt
+     - 4.357 fF
+     - +0.028 LSB
+   * - b0
+     - 4.358 fF
+     - +0.028 LSB
+   * - b1
+     - 8.717 fF
+     - +0.057 LSB
+   * - b2
+     - 16.903 fF
+     - -0.012 LSB
+   * - b3
+     - 33.804 fF
+     - -0.025 LSB
+   * - b4
+     - 67.598 fF
+     - -0.052 LSB
+   * - b5
+     - 135.67 fF
+     - +0.008 LSB
+   * - b6
+     - 271.31 fF
+     - +0.009 LSB
+   * - b7
+     - 542.37 fF
+     - -0.041 LSB
+   * - all bits
+     - 1085.1 fF
+     -
+   * - vss (the cts row, at most 2 %)
+     - 4.657 fF
+     - 0.43 % of the array
+
+At the bit-7 transition b7 falls 0.082 LSB short of the other bits together.
+
+Table 6 compares the drawn array with an array of cap_mim_m3_1 units of the
+same switched capacitance, which was not drawn. Its unit is 1.31 um square,
+from 2 fF/um2 on (w + 0.15)(l + 0.15) for 4.24 fF. The kit's model gives
+4.25 fF for that size. Neighbouring units of different bits need separate met3
+bottom plates, so the units sit on a 2.79 um pitch set by the 0.14 um met3
+enclosure of capm (capm.3) and the 1.2 um spacing of met3 bottom plates
+(capm.2b). The MIM figures count the plates of 18 by 18 units alone, with no
+routing or guard ring.
+
+.. list-table:: Table 6. Array area
+   :header-rows: 1
+
+   * - Array
+     - Size
+     - Area
+     - Capacitance density
+   * - mortise-tenon MOM, drawn, guard ring and pins included
+     - 84.17 um x 74.46 um
+     - 6267 um2
+     - 0.173 fF/um2
+   * - mortise-tenon MOM, 18 by 18 units with their routing channels
+     - 73.80 um x 66.30 um
+     - 4893 um2
+     - 0.222 fF/um2
+   * - cap_mim_m3_1, 18 by 18 plates at minimum spacing
+     - 48.94 um x 48.94 um
+     - 2396 um2
+     - 0.453 fF/um2
