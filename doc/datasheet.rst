@@ -253,10 +253,10 @@ spine and carry about 0.13 fF more than a unit inside a row.
 At the bit-7 transition b7 falls 0.082 LSB short of the other bits together.
 
 Table 6 compares the drawn array with an array of cap_mim_m3_1 units of the
-same switched capacitance, which was not drawn. Its unit is 1.31 um square,
+same switched capacitance, which was not drawn. Its unit is 1.306 um square,
 from 2 fF/um2 on (w + 0.15)(l + 0.15) for 4.24 fF. The kit's model gives
 4.25 fF for that size. Neighbouring units of different bits need separate met3
-bottom plates, so the units sit on a 2.79 um pitch set by the 0.14 um met3
+bottom plates, so the units sit on a 2.786 um pitch set by the 0.14 um met3
 enclosure of capm (capm.3) and the 1.2 um spacing of met3 bottom plates
 (capm.2b). The MIM figures count the plates of 18 by 18 units alone, with no
 routing or guard ring.
