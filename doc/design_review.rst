@@ -81,8 +81,8 @@ run of kit devices where the section says so, not a figure of the design.
      - No cap_mim_m3_1 unit equals a 2 fF unit.
      - medium
      - Unit of at least 2.65 fF.
-     - cts bench prints unit_ff. The area comparison against an equal MIM
-       array is not built yet (it needs the drawn array).
+     - cts bench prints unit_ff. The datasheet compares the drawn array's
+       area with an equal cap_mim_m3_1 array.
    * - R10
      - The CI time counted two of nine benches.
      - medium

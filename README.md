@@ -15,7 +15,7 @@ shearcap is an 8-bit, 100 kS/s successive-approximation ADC hard macro in SKY130
 
 ## Results
 
-Table 1 gives the figures of the specification's rows. Each was made by `signoff run signoff/shearcap.toml` in the clean-clone run of `.ci/run` recorded in the last column, on the schematic netlists with the array's estimated wire loads (the array is not drawn yet). The full table of that run is build/signoff/shearcap/spec/table.md.
+Table 1 gives the figures of the specification's rows. Each was made by `signoff run signoff/shearcap.toml` in the clean-clone run of `.ci/run` recorded in the last column, on the schematic netlists with the array's estimated wire loads (the array was not drawn then). The full table of that run is build/signoff/shearcap/spec/table.md.
 
 The run named CI-1 below is the clean-clone `.ci/run` of 2026-12-24 on commit a381092, with an empty HOME: `signoff run` ended SIGNOFF OPEN, 13 of 16 rows met and both planted faults caught.
 
