@@ -9,7 +9,7 @@ import sys
 
 import gdstk
 
-from sar_unit import LI1, MCON, MET1, VIA1, MET2, MET4, build_unit, size, snap
+from sar_unit import LI1, MCON, MET1, VIA1, MET2, MET4, WALL, build_unit, size, snap
 
 TAP   = (65, 44)
 PSDM  = (94, 20)
@@ -78,7 +78,8 @@ PITCH_X       = UNIT_WIDTH + COLUMN_GAP
 PITCH_Y       = UNIT_HEIGHT + CHANNEL
 GRID          = CORE + 2
 
-# trunks, buses and guard ring
+# The two trunks of a bit are joined by a met1 bus under the array, so
+# each bit is one net. Pins leave the guard ring by 1 um.
 ROUTE_MARGIN  = 0.50
 TIE           = 0.50
 RING          = 0.60
@@ -174,12 +175,8 @@ def build_array(unit):
     for row in range(1, CORE + 1):
         y = row_y(row)
         for column in range(1, CORE):
-            if column == HALF:
-                continue
             rectangle(cell, MET4, column_x(column) + UNIT_WIDTH, y + neck_low,
                       column_x(column + 1), y + neck_high)
-        rectangle(cell, MET4, column_x(HALF) + UNIT_WIDTH, y + neck_low,
-                  column_x(HALF + 1), y + neck_high)
 
     # bottom plates: stub, track, trunk and bus
     trunk = {}
@@ -205,7 +202,7 @@ def build_array(unit):
                         continue
                     x = column_x(column) + UNIT_WIDTH / 2
                     stubs.append(x)
-                    rectangle(cell, MET2, x - STUB / 2, row_y(row) + 0.33,
+                    rectangle(cell, MET2, x - STUB / 2, row_y(row) + WALL,
                               x + STUB / 2, y - TRACK / 2)
                     via(cell, x, y)
                 end = trunk[bit][side]
@@ -252,13 +249,13 @@ def build_array(unit):
     for column, row in dummies:
         x, y = column_x(column), row_y(row) + UNIT_HEIGHT / 2
         if column == 0:
-            rectangle(cell, MET1, ring_left + RING / 2, y - TIE / 2, x + 0.33, y + TIE / 2)
+            rectangle(cell, MET1, ring_left + RING / 2, y - TIE / 2, x + WALL, y + TIE / 2)
         elif column == GRID - 1:
-            rectangle(cell, MET1, x + UNIT_WIDTH - 0.33, y - TIE / 2,
+            rectangle(cell, MET1, x + UNIT_WIDTH - WALL, y - TIE / 2,
                       ring_right - RING / 2, y + TIE / 2)
         if column < GRID - 1 and column != HALF and (column + 1, row) in dummies:
-            rectangle(cell, MET1, x + UNIT_WIDTH - 0.33, y - TIE / 2,
-                      column_x(column + 1) + 0.33, y + TIE / 2)
+            rectangle(cell, MET1, x + UNIT_WIDTH - WALL, y - TIE / 2,
+                      column_x(column + 1) + WALL, y + TIE / 2)
 
     # spine, from the lowest row's necks out through the top of the ring
     rectangle(cell, MET4, spine_left, row_y(1) + neck_low, spine_right,
