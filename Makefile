@@ -49,9 +49,10 @@ logic:
 # Block benches outside sign-off
 # ------------------------------------------------------------------------------
 
-blocks:
+blocks: rtl
 	$(SIGNOFF) sim signoff/shearcap.toml switch_settle --corner ss_cold
 	$(SIGNOFF) sim signoff/shearcap.toml driver_settle --corner ss_cold
+	$(SIGNOFF) sim signoff/shearcap.toml pd_entry --corner ff_hot
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -90,8 +90,15 @@ the sequence.
      -
 
 pd is sampled on every rising edge. An edge with pd high abandons any
-conversion, parks the plates on vss, closes the top-plate switch and cuts the
-comparator supply. The first rising edge with pd low starts cycle 0, so
+conversion, closes the top-plate switch, stops the comparator enable and drives
+the plates to 0111 1111. On the next falling edge the plates are parked on vss
+and the comparator supply is cut. Each of the two steps moves the top plate by
+at most VREF/2 from vcm, so it stays above ground (+72 mV at ff_hot with vin at
+VREF in the pd_entry bench), where parking the plates at once took it to
+about vcm - vin. A comparator enable retimed on the entry edge lets the
+comparator start one evaluation at that falling edge, with its input held at
+vcm, before its supply is cut, and its output is ignored. The first rising
+edge with pd low releases park and starts cycle 0, so
 sampling starts at most one clock period plus a few gate delays after pd falls,
 and the first valid follows ten cycles after sampling starts. The logic clock
 is never gated. Only the comparator clock is, inside sar_powerdown, which
@@ -99,7 +106,10 @@ retimes the enable to the rising edge so that the comparator stays in reset
 through cycles 0 and 1. valid pulses only for a conversion that ran from cycle
 0 to its bit-0 edge without pd or reset, so it never carries a stale or partial
 code. rst_n clears data, valid, the code and every state register, and the
-macro then waits in power-down until pd is low.
+macro then waits in power-down until pd is low. Reset parks the plates at once,
+because it must not depend on a running clock, so a reset in the middle of a
+conversion still pulls the top plate to about vcm - vin for the top-plate
+switch's time constant. No bench covers that case.
 
 4 Blocks
 --------

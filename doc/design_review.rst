@@ -166,13 +166,10 @@ given. Table 3 lists the findings and what became of each.
        cycle after the plates were parked, so the top plate sat near -0.4 V
        for 500 ns.
      - medium
-     - tsw is forced closed by park, and cen is forced low by park, on the
-       edge that enters power-down. The plates are still parked on that same
-       edge, so the top plate is pulled to about vcm - vin for the time
-       constant of the top-plate switch (about 30 ns), limited near -0.5 V by
-       the switch's junction. That remainder is accepted and stays open.
+     - tsw is closed, and cen is forced low, on the edge that enters
+       power-down. The plates are parked later, as finding D4 in Table 4
+       describes.
      - logic bench (pd asserted early and late in each of the ten cycles).
-       The remaining undershoot has no bench.
    * - C4
      - The reference charge budget leaves out the bottom-plate capacitance
        (2.45 fF a unit), so the reference draws 0.17 to 0.22 uW against a

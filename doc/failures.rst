@@ -94,7 +94,21 @@ re-run as one-device operating points on 2026-12-24.
    pd asserted after the falling edge of cycle 1 let the falling-edge
    register open tsw on that edge, and the next rising edge entered power-down
    with tsw still open, so the parked plates pulled the floating top plate
-   below ground for half a cycle. tsw and cen are now forced by park.
+   below ground for half a cycle. tsw and cen are now forced on the edge that
+   enters power-down.
+
+4.3 Plates parked after the top-plate switch still pulled the top plate low
+   With the plates parked on the edge that enters power-down, the top plate
+   fell to -312 mV at ff_hot with vin at VREF (pd_entry bench), held there by
+   the top-plate switch's junction. Parking them half a cycle later, from a
+   falling-edge register and with the switch already closed, still gave
+   -310 mV at the park edge. The drivers pull the plates down in about a
+   nanosecond, far faster than the minimum top-plate switch can supply the
+   array's charge, so the step of about vin reaches the top plate whether the
+   switch is closed or not. The entry edge now also drives the plates to
+   0111 1111, and park follows half a cycle later. Each step moves the top
+   plate by at most VREF/2 from vcm, and the same bench on the fixed logic
+   gives +72 mV as the lowest top-plate voltage.
 
 5 Benches
 ---------

@@ -45,6 +45,10 @@ module sar_logic (
     logic       hold_top;
     logic       release_top;
     logic       compare;
+    logic       parked;
+    logic       park_late;
+    logic       deciding;
+    logic       entering;
 
     // Next state
     // pd is sampled on every edge, so the first edge with pd low leaves
@@ -85,6 +89,9 @@ module sar_logic (
             next_code = code;
     end
 
+    assign deciding = (next_state >= BIT7) && (next_state <= BIT0);
+    assign entering = (next_state == POWERDOWN) && (state != POWERDOWN);
+
     // ------------------------------------------------------------------------
     // Rising-edge registers
     // ------------------------------------------------------------------------
@@ -98,7 +105,7 @@ module sar_logic (
             smp      <= 1'b0;
             hold_top <= 1'b1;
             en       <= 1'b0;
-            park     <= 1'b1;
+            parked   <= 1'b1;
             d        <= 8'd0;
         end else begin
             state <= next_state;
@@ -114,11 +121,16 @@ module sar_logic (
                 data <= next_code;
 
             // Analog controls
+            // The edge that enters power-down drives the plates to 0111 1111
+            // while the top-plate switch closes, and park follows half a cycle
+            // later. Each step then moves the top plate by at most VREF/2 from
+            // vcm, where parking at once from a large code took it to about
+            // vcm - vin, below ground.
             smp      <= (next_state == SAMPLE0) || (next_state == SAMPLE1);
             hold_top <= (next_state == SAMPLE0) || (next_state == SAMPLE1) || (next_state == POWERDOWN);
-            en       <= (next_state >= BIT7) && (next_state <= BIT0);
-            park     <= (next_state == POWERDOWN);
-            d        <= ((next_state >= BIT7) && (next_state <= BIT0)) ? next_code : 8'd0;
+            en       <= deciding || entering;
+            parked   <= (next_state == POWERDOWN);
+            d        <= deciding ? next_code : entering ? 8'b0111_1111 : 8'd0;
         end
     end
 
@@ -135,15 +147,25 @@ module sar_logic (
         if (!rst_n) begin
             release_top <= 1'b0;
             compare     <= 1'b0;
+            park_late   <= 1'b1;
         end else begin
             release_top <= (state == SAMPLE1) && !pd;
             compare     <= (state >= SAMPLE1) && (state <= BIT1) && !pd;
+            park_late   <= parked;
         end
     end
 
-    // park closes the top-plate switch and stops the comparator on the edge
-    // that enters power-down, even when pd arrived after the falling edge.
-    assign tsw = park || (hold_top && !release_top);
-    assign cen = compare && !park;
+    // ------------------------------------------------------------------------
+    // Power-down entry and release
+    // ------------------------------------------------------------------------
+
+    // The edge that enters power-down closes the top-plate switch and stops
+    // the comparator, even when pd arrived after the falling edge. The plates
+    // are parked half a cycle later, once the top plate is held, and are
+    // released at once on the edge that leaves power-down. Reset parks them
+    // at once, because reset must not wait for a clock.
+    assign tsw  = parked || (hold_top && !release_top);
+    assign cen  = compare && !parked;
+    assign park = parked && park_late;
 
 endmodule

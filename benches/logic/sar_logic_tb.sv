@@ -21,6 +21,8 @@ module sar_logic_tb;
     logic [7:0] data;
     logic       valid;
 
+    initial $timeformat(-9, 0, "", 0);
+
     integer failures = 0;
     integer unknowns = 0;
     integer checked  = 0;
@@ -35,7 +37,10 @@ module sar_logic_tb;
 
     // The input is held in code units. The top plate samples it when tsw
     // opens, and the comparator decides on each falling edge of its gated
-    // clock whether the trial code d lies above it.
+    // clock whether the trial code d lies above it. The model gates with cen
+    // at once, while sar_powerdown retimes cen on the rising edge, so after
+    // entry into power-down the circuit starts one more evaluation on the
+    // falling edge, as park rises, and the logic ignores it.
     real input_code = 100.5;
     real sampled    = 0.0;
     wire clkc       = clk & cen & ~park;
@@ -76,19 +81,68 @@ module sar_logic_tb;
             fail($sformatf("code %0d for input %0.2f", data, sampled));
     end
 
-    // Controls against the sequence of a conversion
+    // Power-down as the sequencer must take it: entered on every edge with
+    // pd high, left on the first edge with pd low, and set by reset
+    logic powerdown      = 1'b1;
+    logic powerdown_last = 1'b1;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            powerdown      <= 1'b1;
+            powerdown_last <= 1'b1;
+        end else begin
+            powerdown      <= pd;
+            powerdown_last <= powerdown;
+        end
+    end
+
+    // Controls against the sequence of a conversion. For the first half
+    // cycle of power-down the drivers hold the plates at 0111 1111 while the
+    // top plate is pulled to vcm, and park follows.
     always @(posedge clk) begin
         #50;
         if (!rst_n) begin
-        end else if (park) begin
-            if (smp || en || !tsw || cen || valid)
-                fail($sformatf("controls not parked in power-down: smp %b en %b tsw %b cen %b valid %b", smp, en, tsw, cen, valid));
+        end else if (powerdown) begin
+            if (smp || !tsw || cen || valid)
+                fail($sformatf("controls not stopped in power-down: smp %b tsw %b cen %b valid %b", smp, tsw, cen, valid));
+            if (park !== powerdown_last)
+                fail($sformatf("park %b on a rising edge %s power-down", park, powerdown_last ? "within" : "entering"));
+            if (!powerdown_last && (en !== 1'b1 || d !== 8'b0111_1111))
+                fail($sformatf("plates not at mid-scale on entry: en %b d %b", en, d));
+            if (powerdown_last && (en !== 1'b0 || d !== 8'd0))
+                fail($sformatf("drivers still set in power-down: en %b d %b", en, d));
         end else begin
+            if (park)
+                fail("park still high after the edge that leaves power-down");
             if (smp && en)
                 fail("input switch and drivers both on");
             if (en && tsw)
                 fail("drivers on with the top plate held");
         end
+    end
+
+    always @(negedge clk) begin
+        #50;
+        if (rst_n && park !== powerdown)
+            fail($sformatf("park %b half a cycle after an edge that %s power-down", park, powerdown ? "enters" : "leaves"));
+    end
+
+    // The top-plate switch must be closed well before the plates are
+    // parked, except under reset, which parks at once.
+    time top_held_at = 0;
+
+    always @(posedge tsw) top_held_at = $time;
+
+    always @(posedge park) begin
+        if (rst_n && (!tsw || $time - top_held_at < 0.4 * PERIOD))
+            fail($sformatf("plates parked %0t ns after the top-plate switch closed", tsw ? $time - top_held_at : 0));
+    end
+
+    // Sampling must never start onto parked plates.
+    always @(posedge smp) begin
+        #1;
+        if (park)
+            fail("park still high 1 ns after sampling started");
     end
 
     // ------------------------------------------------------------------------
@@ -147,7 +201,7 @@ module sar_logic_tb;
                 #(PERIOD * 0.7);
             pd = 1'b1;
             edge_after(1 + run % 3);
-            if (!park)
+            if (!tsw || smp || cen)
                 fail($sformatf("power-down not entered from cycle %0d", cycle));
             pd = 1'b0;
             edge_after(1);
