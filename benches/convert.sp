@@ -10,17 +10,19 @@ shearcap convert: one warm-up and eight DC conversions
 .include sar_frame.spice
 
 * ------------------------------------------------------------------------------
-* Input at code centres
+* Inputs off the code centres
 * ------------------------------------------------------------------------------
 
-* Warm-up at code 128, then codes 13 46 78 111 144 177 209 242. Each value
-* moves 4 us before its own sampling edge, while the input switch is open.
+* Warm-up at the centre of code 128, then 13.40, 63.75, 100.10, 127.75,
+* 128.25, 170.60, 192.25 and 242.90 LSB. Four of them lie a quarter LSB from
+* the bit-7 or a bit-6 transition. Each value moves 4 us before its own
+* sampling edge, while the input switch is open.
 vins vins 0 pwl(
-+ 0      0.602344  7.5u  0.602344  7.6u  0.063281
-+ 17.5u  0.063281  17.6u 0.217969  27.5u 0.217969  27.6u 0.367969
-+ 37.5u  0.367969  37.6u 0.522656  47.5u 0.522656  47.6u 0.677344
-+ 57.5u  0.677344  57.6u 0.832031  67.5u 0.832031  67.6u 0.982031
-+ 77.5u  0.982031  77.6u 1.136719)
++ 0      0.602344  7.5u  0.602344  7.6u  0.0628125
++ 17.5u  0.0628125 17.6u 0.2988281 27.5u 0.2988281 27.6u 0.4692188
++ 37.5u  0.4692188 37.6u 0.5988281 47.5u 0.5988281 47.6u 0.6011719
++ 57.5u  0.6011719 57.6u 0.7996875 67.5u 0.7996875 67.6u 0.9011719
++ 77.5u  0.9011719 77.6u 1.1385938)
 
 vrsts  rsts 0 pwl(0 0 1.2u 0 1.202u {vdd})
 vpds   pd   0 0

@@ -82,6 +82,13 @@ def test_droop_of_a_known_slope(cases):
     assert figures["droop_mv"] == pytest.approx(0.05 * 7.55, rel=0.02)
 
 
+def test_off_centre_inputs_take_the_code_below(cases):
+    figures = convert_figures(convert_table(cases, "convert_off_centre.txt"), THRESHOLD)
+    assert [figures[f"ideal{index}"] for index in range(1, 9)] == [13, 63, 100, 127, 128, 170, 192, 242]
+    assert figures["code4"] == 128 and figures["code5"] == 128
+    assert figures["error_lsb"] == 1
+
+
 def test_stale_valid_before_decision_is_ignored(cases):
     figures = convert_figures(convert_table(cases, "convert_stale_valid.txt"), THRESHOLD)
     assert figures["code4"] == 111

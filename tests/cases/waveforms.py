@@ -125,6 +125,12 @@ def write_all(folder):
     write(folder / "convert_truncated.txt", signals, time, cut=len(" ".join(["x" * 18] * 19)) * 900 + 37)
     write(folder / "convert_garbled.txt", signals, time, garble=700)
 
+    # Inputs off the code centres, one a quarter LSB below the bit-7
+    # transition read one code high
+    fractions = [128.5, 13.40, 63.75, 100.10, 127.75, 128.25, 170.60, 192.25, 242.90]
+    codes = [128, 13, 63, 100, 128, 128, 170, 192, 242]
+    write(folder / "convert_off_centre.txt", *run([value * LSB for value in fractions], codes))
+
     # Wake-up: pd during the first conversion, released 1 ns after the edge at 12.501 us
     steady = [243, 243, 243, 243]
     near_vref = [centre(243)] * 4
