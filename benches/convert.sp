@@ -32,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vins vin vref vcm clk valid data7 data6 data5 data4 data3 data2 data1 data0
-+ xadc.top xadc.tsw xadc.cen xadc.smp vdda vrefs vcms i(vdda) i(vrefs) i(vcms)
++ xadc.top xadc.tsw xadc.cen xadc.smp vdda vrefs vcms vddd i(vdda) i(vrefs) i(vcms) i(vddd)
 tran 5n 92.2u
 * CPU seconds of the transient (ngspice times it with getrusage); the run
 * holds 9.22 conversions, so one conversion takes this figure over 9.22
@@ -43,6 +43,12 @@ let supply = -v(vdda)*i(vdda) - v(vrefs)*i(vrefs) - v(vcms)*i(vcms)
 meas tran supply_w avg supply from=11.5u to=91.5u
 let power_uw = supply_w*1e6
 print power_uw
+
+* Logic buffers on vddd over the same window, outside the power row
+let logic_supply = -v(vddd)*i(vddd)
+meas tran vddd_w avg logic_supply from=11.5u to=91.5u
+let vddd_uw = vddd_w*1e6
+print vddd_uw
 
 wrdata convert.txt vins vin vref vcm clk valid data7 data6 data5 data4 data3 data2 data1 data0
 + xadc.top xadc.tsw xadc.cen xadc.smp

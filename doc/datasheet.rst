@@ -190,3 +190,37 @@ The logic's vddd leakage is more than a thousand times the analog current. The
 specification's row counts only vdda, vref and vcm, so the row is met, but an
 integrator who budgets a sleeping node should gate vddd or stop the clock as
 well as assert pd.
+
+6 Converting power
+------------------
+
+The specification's power row counts vdda, vref and vcm, while its summary
+bounds the whole macro while converting. Table 5 gives each supply at 100 kS/s
+and typical conditions over the eight conversions of the convert bench.
+
+.. list-table:: Table 5. Converting power at 100 kS/s, typical
+   :header-rows: 1
+
+   * - Supply
+     - Power
+     - Source
+   * - vdda, vref and vcm (the specification's row)
+     - 0.646 uW
+     - convert bench at tt, power_uw (design-time run of 2026-12-24)
+   * - vddd, kit buffers
+     - 0.080 uW
+     - convert bench at tt, vddd_uw: the transistor-level sky130_fd_sc_hd
+       buffers between the logic and the analog blocks and on the output pins
+   * - vddd, logic
+     - 4.74 uW
+     - flow bench, logic_power_typical_uw: OpenSTA's power of the routed
+       logic under the tt_025C_1v80 Liberty with its extracted parasitics and
+       a 1 MHz clock (3.61 uW at ss_n40C_1v60, 5.51 uW at ff_n40C_1v95)
+
+The logic figure is not simulated. OpenSTA takes rst_n and pd as static, cmp
+as changing in half of the cycles, and propagates that activity through the
+cells. With cmp held still as well, the same netlist gives 3.07 uW, drawn by
+the clock tree and the flip-flops' clock pins alone, so about two thirds of
+the logic's power does not depend on the activity. The whole macro therefore
+draws about 5.5 uW at typical, which exceeds the 2 uW of the specification's
+summary, although the row, which counts vdda, vref and vcm, is met.

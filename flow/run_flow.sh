@@ -26,6 +26,15 @@ for corner in slow fast; do
     grep -E '^(setup|hold|slack)_[a-z]+_ns = ' "slack_$corner.log"
 done
 
+for corner in slow typical fast; do
+    SHEARCAP_RESULTS=$results SHEARCAP_ROOT=$root SHEARCAP_CORNER=$corner \
+        sta -no_init -exit "$root/flow/power.tcl" > "power_$corner.log" 2>&1 || {
+        tail -30 "power_$corner.log" >&2
+        exit 1
+    }
+    grep -E '^logic_power_[a-z]+_uw = ' "power_$corner.log"
+done
+
 SHEARCAP_RESULTS=$results SHEARCAP_ROOT=$root sta -no_init -exit "$root/flow/leakage.tcl" > leakage.log 2>&1 || {
     tail -30 leakage.log >&2
     exit 1

@@ -66,7 +66,7 @@ The project needs the tools below on PATH. `.ci/run` fails at once when one is m
 | ngspice 45 with d_cosim and ivlng | every bench, with the logic co-simulated in Icarus |
 | Icarus Verilog | the co-simulated logic and the logic bench |
 | Magic | DRC and capacitance extraction of the unit capacitor |
-| OpenROAD flow scripts and OpenSTA | the logic through the stock sky130hd flow, and its slack at the slow and fast corners |
+| OpenROAD flow scripts and OpenSTA | the logic through the stock sky130hd flow, its slack at the slow and fast corners, and its power at 1 MHz |
 | Python 3.11 with numpy, gdstk, pytest and matplotlib | the unit's drawing, the array netlist, the measurement code and its tests |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
