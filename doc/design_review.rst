@@ -192,3 +192,53 @@ glitch), the top-plate switch's settling, leakage and charge injection, the
 lowest top-plate voltage in normal conversions (+8 mV at vin = 1.2 V), the LVT
 input gates at ss_cold, the noise, mismatch and DNL budgets, and the
 top-plate-to-substrate budget.
+
+4 Findings on the first cut
+---------------------------
+
+The first cut was reviewed from its built netlists and from the convert
+bench's waveforms. Table 4 lists the findings on the logic, the convert bench
+and the power figures, with what became of each.
+
+.. list-table:: Table 4. Findings on the first cut
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - The power row counts vdda, vref and vcm, while the specification's
+       summary bounds the whole macro while converting. The kit buffers on
+       vddd and the logic itself are not counted.
+     - low
+     - The row is kept. The convert bench also prints the vddd power of the
+       buffers (vddd_uw), and the flow bench prints the routed logic's power
+       at 1 MHz from OpenSTA at its Liberty corners (logic_power_slow_uw,
+       logic_power_typical_uw, logic_power_fast_uw).
+     - convert bench, flow bench, datasheet section on converting power.
+   * - D3
+     - Every convert input sat at a code centre, so a transition shift of up
+       to 1.49 LSB still read as an error of 1, and no input lay within 14 LSB
+       of the bit-7 or bit-6 transitions.
+     - low
+     - The inputs are 13.40, 63.75, 100.10, 127.75, 128.25, 170.60, 192.25
+       and 242.90 LSB, four of them a quarter LSB from the bit-7 or a bit-6
+       transition, and the limit of 1 LSB from floor(vin/LSB) is kept.
+     - convert bench, rows convert_tt and convert.
+   * - D4
+     - The plates were parked on the edge that closes the top-plate switch,
+       so the top plate fell to about vcm - vin, held near -0.3 V by the
+       switch's junction at ff_hot.
+     - low
+     - The entry edge closes the top-plate switch and drives the plates to
+       0111 1111, and park follows on the next falling edge. Each step moves
+       the top plate by at most VREF/2. Parking half a cycle later alone did
+       not help (design failure note 4.3). Reset still parks at once, because
+       it must not depend on a running clock.
+     - pd_entry bench at ff_hot (make blocks), logic bench checks that the
+       switch is closed for half a cycle before park rises, that the plates
+       sit at 0111 1111 meanwhile, and that park has fallen when sampling
+       starts.
