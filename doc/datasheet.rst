@@ -90,8 +90,15 @@ the sequence.
      -
 
 pd is sampled on every rising edge. An edge with pd high abandons any
-conversion, parks the plates on vss, closes the top-plate switch and cuts the
-comparator supply. The first rising edge with pd low starts cycle 0, so
+conversion, closes the top-plate switch, stops the comparator enable and drives
+the plates to 0111 1111. On the next falling edge the plates are parked on vss
+and the comparator supply is cut. Each of the two steps moves the top plate by
+at most VREF/2 from vcm, so it stays above ground (+72 mV at ff_hot with vin at
+VREF in the pd_entry bench), where parking the plates at once took it to
+about vcm - vin. A comparator enable retimed on the entry edge lets the
+comparator start one evaluation at that falling edge, with its input held at
+vcm, before its supply is cut, and its output is ignored. The first rising
+edge with pd low releases park and starts cycle 0, so
 sampling starts at most one clock period plus a few gate delays after pd falls,
 and the first valid follows ten cycles after sampling starts. The logic clock
 is never gated. Only the comparator clock is, inside sar_powerdown, which
@@ -99,7 +106,10 @@ retimes the enable to the rising edge so that the comparator stays in reset
 through cycles 0 and 1. valid pulses only for a conversion that ran from cycle
 0 to its bit-0 edge without pd or reset, so it never carries a stale or partial
 code. rst_n clears data, valid, the code and every state register, and the
-macro then waits in power-down until pd is low.
+macro then waits in power-down until pd is low. Reset parks the plates at once,
+because it must not depend on a running clock, so a reset in the middle of a
+conversion still pulls the top plate to about vcm - vin for the top-plate
+switch's time constant. No bench covers that case.
 
 4 Blocks
 --------
@@ -184,7 +194,41 @@ specification's row counts only vdda, vref and vcm, so the row is met, but an
 integrator who budgets a sleeping node should gate vddd or stop the clock as
 well as assert pd.
 
-6 Capacitor array
+6 Converting power
+------------------
+
+The specification's power row counts vdda, vref and vcm, while its summary
+bounds the whole macro while converting. Table 5 gives each supply at 100 kS/s
+and typical conditions over the eight conversions of the convert bench.
+
+.. list-table:: Table 5. Converting power at 100 kS/s, typical
+   :header-rows: 1
+
+   * - Supply
+     - Power
+     - Source
+   * - vdda, vref and vcm (the specification's row)
+     - 0.646 uW
+     - convert bench at tt, power_uw (design-time run of 2026-12-24)
+   * - vddd, kit buffers
+     - 0.080 uW
+     - convert bench at tt, vddd_uw: the transistor-level sky130_fd_sc_hd
+       buffers between the logic and the analog blocks and on the output pins
+   * - vddd, logic
+     - 4.74 uW
+     - flow bench, logic_power_typical_uw: OpenSTA's power of the routed
+       logic under the tt_025C_1v80 Liberty with its extracted parasitics and
+       a 1 MHz clock (3.61 uW at ss_n40C_1v60, 5.51 uW at ff_n40C_1v95)
+
+The logic figure is not simulated. OpenSTA takes rst_n and pd as static, cmp
+as changing in half of the cycles, and propagates that activity through the
+cells. With cmp held still as well, the same netlist gives 3.07 uW, drawn by
+the clock tree and the flip-flops' clock pins alone, so about two thirds of
+the logic's power does not depend on the activity. The whole macro therefore
+draws about 5.5 uW at typical, which exceeds the 2 uW of the specification's
+summary, although the row, which counts vdda, vref and vcm, is met.
+
+7 Capacitor array
 -----------------
 
 The array is drawn by layout/sar_array.py. The 256 units fill a 16 by 16 core
@@ -204,13 +248,13 @@ the layout.
 
    Figure 1. sar_array (plotted from the GDS by layout/plot_array.py)
 
-Table 5 gives the array's capacitances from the cts bench on the flat
+Table 6 gives the array's capacitances from the cts bench on the flat
 extraction (``signoff sim signoff/shearcap.toml cts --corner tt`` of
 2026-12-24). Each bit's error is taken against its weight times the mean unit,
 the array's total over 256 (4.2386 fF). The bt, b0 and b1 units sit beside the
 spine and carry about 0.13 fF more than a unit inside a row.
 
-.. list-table:: Table 5. Extracted array capacitances at tt (cts bench)
+.. list-table:: Table 6. Extracted array capacitances at tt (cts bench)
    :header-rows: 1
 
    * - Terminal
@@ -252,7 +296,7 @@ spine and carry about 0.13 fF more than a unit inside a row.
 
 At the bit-7 transition b7 falls 0.082 LSB short of the other bits together.
 
-Table 6 compares the drawn array with an array of cap_mim_m3_1 units of the
+Table 7 compares the drawn array with an array of cap_mim_m3_1 units of the
 same switched capacitance, which was not drawn. Its unit is 1.306 um square,
 from 2 fF/um2 on (w + 0.15)(l + 0.15) for 4.24 fF. The kit's model gives
 4.25 fF for that size. Neighbouring units of different bits need separate met3
@@ -261,7 +305,7 @@ enclosure of capm (capm.3) and the 1.2 um spacing of met3 bottom plates
 (capm.2b). The MIM figures count the plates of 18 by 18 units alone, with no
 routing or guard ring.
 
-.. list-table:: Table 6. Array area
+.. list-table:: Table 7. Array area
    :header-rows: 1
 
    * - Array
