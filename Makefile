@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: install all gmid unit array lvs figure rtl logic blocks test signoff clean
+.PHONY: install all gmid unit array lvs figure rtl logic blocks mismatch test signoff clean
 
 all: unit array rtl
 
@@ -62,6 +62,11 @@ blocks: rtl
 	$(SIGNOFF) sim signoff/shearcap.toml switch_settle --corner ss_cold
 	$(SIGNOFF) sim signoff/shearcap.toml driver_settle --corner ss_cold
 	$(SIGNOFF) sim signoff/shearcap.toml pd_entry --corner ff_hot
+
+# Four fixed seeds of device mismatch at tt, about 3.5 CPU minutes each
+mismatch: all
+	$(SIGNOFF) sim benches/mismatch.toml convert --corner tt --samples 4 -j 4 --out $(BUILD)/mismatch
+	$(PYTHON) tools/mismatch_table.py $(BUILD)/mismatch | tee $(BUILD)/mismatch/table.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
