@@ -83,7 +83,24 @@ let ratio_pct  = 100 * c_ts_ff / c_array_ff
 * more than a unit inside a row, so the unit is the mean over all 256.
 let unit_ff = c_array_ff / 256
 
+* Ratio errors against the mean unit. The bit-7 step is b7 against all
+* the other bits together, the error at the mid-scale transition.
+let b7_step_lsb = (2 * c_b7_ff - c_array_ff) / unit_ff
+let bit_errors = vector(9)
+let bit_errors[0] = c_bt_ff / unit_ff - 1
+let bit_errors[1] = c_b0_ff / unit_ff - 1
+let bit_errors[2] = c_b1_ff / unit_ff - 2
+let bit_errors[3] = c_b2_ff / unit_ff - 4
+let bit_errors[4] = c_b3_ff / unit_ff - 8
+let bit_errors[5] = c_b4_ff / unit_ff - 16
+let bit_errors[6] = c_b5_ff / unit_ff - 32
+let bit_errors[7] = c_b6_ff / unit_ff - 64
+let bit_errors[8] = c_b7_ff / unit_ff - 128
+let worst_bit_lsb = vecmax(abs(bit_errors))
+
 echo "ratio_pct = $&ratio_pct"
+echo "b7_step_lsb = $&b7_step_lsb"
+echo "worst_bit_lsb = $&worst_bit_lsb"
 echo "c_array_ff = $&c_array_ff"
 echo "c_ts_ff = $&c_ts_ff"
 echo "c_bt_ff = $&c_bt_ff"
