@@ -242,3 +242,98 @@ and the power figures, with what became of each.
        switch is closed for half a cycle before park rises, that the plates
        sit at 0111 1111 meanwhile, and that park has fallen when sampling
        starts.
+
+5 Findings on the plan with the drawn array
+-------------------------------------------
+
+The plan was changed again by the two-step entry into power-down, the drawn
+array and the spread convert inputs, and was reviewed once more by a reviewer
+who had only the specification and the changed plan. The reviewer extracted a
+stand-alone spine in Magic, ran kit devices in ngspice and modelled the
+linearity in Python, since the circuits were not given. Table 5 lists the
+findings and what became of each.
+
+.. list-table:: Table 5. Findings on the plan with the drawn array
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The met4 spine couples about 0.21 fF to each unit beside it, 6.7 fF in
+       all. The plan's "b7 takes every second unit of each row" would put b7
+       in none or all of the seven unit pairs beside the spine, which the
+       reviewer's model puts at a DNL of -1.54 or +1.23 LSB at code 127 and
+       no draw of 200 within 0.5 LSB.
+     - high
+     - None needed in the drawing. The bit map gives the column beside the
+       spine b7, b6 and b5 in the ratio 4:2:1, as the reviewer's fix asks, and
+       the plan's wording was incomplete. The extraction puts every bit within
+       0.057 LSB of its weight and the bit-7 step at -0.082 LSB.
+     - cts bench, figures b7_step_lsb and worst_bit_lsb on the extracted
+       array (datasheet section on the array). The linearity row waits for
+       the model.
+   * - E2
+     - Read literally, reset clears every sequencer flop, so park and tsw
+       would both be low and the plates and top plate would float through
+       reset.
+     - medium
+     - None needed in the logic. Reset presets both park registers and the
+       state register that drives tsw, so park and tsw are high at once. The
+       plan's wording was ambiguous.
+     - logic bench, asynchronous reset mid-conversion (park, tsw and smp
+       checked 1 ns after rst_n falls). A reset with the clock stopped is
+       not run.
+   * - E3
+     - The reference power budget line still uses a 0.77 pF array. With the
+       drawn 1.085 pF array and its bottom-plate capacitance the reference
+       takes about 0.17 uW against 0.15 uW.
+     - low
+     - None. The power row is judged on the convert bench's measured total
+       (finding C4), which stays well inside the stretch limit.
+     - convert bench, power row.
+   * - E4
+     - The plan understates how close the inputs at 100.10, 242.90, 13.40 and
+       170.60 LSB sit to a transition (0.10 and 0.40 LSB), so a shift of
+       1.1 LSB there already reads as an error of 2.
+     - low
+     - None in the bench, because a tighter test of the same 1 LSB limit is
+       wanted. The datasheet gives each input's distance to its transitions.
+     - convert bench, rows convert_tt and convert.
+   * - E5
+     - The comparator enable is sampled again by sar_powerdown on the entry
+       edge while it is still high, so the comparator starts one more
+       evaluation with its input held at vcm before park cuts its supply.
+     - low
+     - None. The conversion is abandoned, cmp is clamped low and the logic
+       ignores it. It has not been simulated, and it stays listed in
+       signoff/pending.
+     - no bench.
+   * - E6
+     - A code completed on a bit-0 edge at which pd is high is discarded.
+     - low
+     - None. pd on any edge abandons the conversion, as the datasheet's
+       timing section states, so an integrator releases pd only between
+       valid pulses.
+     - logic bench (pd at every cycle).
+   * - E7
+     - The changed plan kept the old area estimate (0.35 against
+       0.78 fF/um2) beside the measured one.
+     - low
+     - The datasheet gives only the measured areas, with the MIM spacing
+       rules (capm.2b and capm.3 of the kit's KLayout deck) that set the
+       comparison array's pitch.
+     - datasheet, array area table.
+
+The reviewer also checked and found sound: the top plate on entry from every
+cycle (between -0.005 and 1.195 V while it floats, no lower than +0.005 V when
+park drops the mid-scale code), park free of glitches on entry, exit, a
+one-cycle pd pulse and re-entry, pd during sampling, wake-up at about 999 ns
+plus gate delays, the plates' settling in the first sampling phase after
+release, at most 1.01 pC from vref for an entry, power-down leakage into vin
+and the driver pull-ups at ff, the top plate to substrate (0.43 %), the
+array's common centroid and dummy ring, kT/C (68 uV) and top-plate leakage
+(0.063 LSB) at the drawn array's size.
