@@ -68,28 +68,9 @@ XDRV bt b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 en park smp vref vddr 0 
 
 XSW vin vcm top bt b0 b1 b2 b3 b4 b5 b6 b7 smp tsw vdda 0 sar_input_switch
 
-* array, 3 fF per unit
-C7  top b7 384f
-C6  top b6 192f
-C5  top b5 96f
-C4  top b4 48f
-C3  top b3 24f
-C2  top b2 12f
-C1  top b1 6f
-C0  top b0 3f
-CT  top bt 3f
+XARRAY top bt b0 b1 b2 b3 b4 b5 b6 b7 0 sar_array
 
-* plate wiring and top-plate parasitic
-CW7 b7  0 2f
-CW6 b6  0 2f
-CW5 b5  0 2f
-CW4 b4  0 2f
-CW3 b3  0 2f
-CW2 b2  0 2f
-CW1 b1  0 2f
-CW0 b0  0 2f
-CWT bt  0 2f
-CTP top 0 20f
+.include array_probe.spice
 
 * ------------------------------------------------------------------------------
 * Runs
@@ -98,6 +79,7 @@ CTP top 0 20f
 .control
 set num_threads=1
 save v(top) v(vdda) v(vrefs) v(bt) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) i(vdda) i(vdrv) i(vddd) i(vref)
++ v(ptop) i(vpb7) i(vpb6) i(vpb5) i(vpb4) i(vpb3) i(vpb2) i(vpb1) i(vpb0) i(vpbt) i(vpvss)
 
 let keeps   = vector(2)
 let keeps[1] = 1
@@ -105,19 +87,7 @@ let errors  = vector(6)
 let refs    = vector(2)
 let gates   = vector(2)
 let buffers = vector(2)
-let units   = vector(9)
-let units[0] = 128
-let units[1] = 64
-let units[2] = 32
-let units[3] = 16
-let units[4] = 8
-let units[5] = 4
-let units[6] = 2
-let units[7] = 1
-let units[8] = 1
-let lsb  = 1.2/256
-let cu   = 3e-15
-let ctop = 788e-15
+let lsb = 1.2/256
 
 let k = 0
 repeat 2
@@ -128,6 +98,24 @@ repeat 2
 
   meas tran supply find v(vdda)  at=1u
   meas tran level  find v(vrefs) at=3u
+
+  * bit weights b7 to b0 and bt, and the whole top-plate capacitance
+  meas tran pstep find v(ptop) at=0.5u
+  if abs(pstep - 1) > 0.01
+    echo "driver_settle: probe step of $&pstep V, not 1 V"
+    quit 1
+  end
+  let weights = vector(9)
+  let ctop = 0
+  let j = 0
+  foreach source vpb7 vpb6 vpb5 vpb4 vpb3 vpb2 vpb1 vpb0 vpbt vpvss
+    meas tran charge integ i($source) from=10n to=0.5u
+    if j < 9
+      let weights[j] = charge/pstep
+    end
+    let ctop = ctop + charge/pstep
+    let j = j + 1
+  end
 
   * top-plate error 500 ns after the trials of bits 7, 6 and 5
   let m = 0
@@ -144,7 +132,7 @@ repeat 2
       if j < m
         let target = level*kept
       end
-      let sum = sum + cu*units[j]*(vp - target)
+      let sum = sum + weights[j]*(vp - target)
       let j = j + 1
     end
     let errors[2*m + k] = sum/ctop/lsb
@@ -169,12 +157,16 @@ let err_b5_lsb = vecmax(abs(errors[4,5]))
 let ref_pc     = vecmax(refs)
 let gate_pj    = vecmax(gates)
 let buffer_pj  = vecmax(buffers)
+let c_b7_ff    = weights[0]*1e15
+let c_top_ff   = ctop*1e15
 echo "err_b7_lsb = $&err_b7_lsb"
 echo "err_b6_lsb = $&err_b6_lsb"
 echo "err_b5_lsb = $&err_b5_lsb"
 echo "ref_pc = $&ref_pc"
 echo "gate_pj = $&gate_pj"
 echo "buffer_pj = $&buffer_pj"
+echo "c_b7_ff = $&c_b7_ff"
+echo "c_top_ff = $&c_top_ff"
 .endc
 
 .end

@@ -55,28 +55,9 @@ XSW vin vcm top bt b0 b1 b2 b3 b4 b5 b6 b7 smp tsw vdda 0 sar_input_switch
 
 XDRV bt b0 b1 b2 b3 b4 b5 b6 b7 dlow dlow dlow dlow dlow dlow dlow d7 en park smp vref vddr 0 sar_drivers
 
-* array, 3 fF per unit
-C7  top b7 384f
-C6  top b6 192f
-C5  top b5 96f
-C4  top b4 48f
-C3  top b3 24f
-C2  top b2 12f
-C1  top b1 6f
-C0  top b0 3f
-CT  top bt 3f
+XARRAY top bt b0 b1 b2 b3 b4 b5 b6 b7 0 sar_array
 
-* plate wiring and top-plate parasitic
-CW7 b7  0 2f
-CW6 b6  0 2f
-CW5 b5  0 2f
-CW4 b4  0 2f
-CW3 b3  0 2f
-CW2 b2  0 2f
-CW1 b1  0 2f
-CW0 b0  0 2f
-CWT bt  0 2f
-CTP top 0 20f
+.include array_probe.spice
 
 * ------------------------------------------------------------------------------
 * Runs
@@ -85,6 +66,7 @@ CTP top 0 20f
 .control
 set num_threads=1
 save v(top) v(tsw) v(vdda) v(bt) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) i(vin) i(vdda) i(vdrv) i(vref) i(vcm)
++ v(ptop) i(vpb7) i(vpb6) i(vpb5) i(vpb4) i(vpb3) i(vpb2) i(vpb1) i(vpb0) i(vpbt) i(vpvss)
 
 let levels  = vector(3)
 let levels[0] = 0.90
@@ -93,19 +75,8 @@ let levels[2] = 1.14
 let errors  = vector(3)
 let injects = vector(3)
 let droops  = vector(3)
-let units   = vector(9)
-let units[0] = 128
-let units[1] = 64
-let units[2] = 32
-let units[3] = 16
-let units[4] = 8
-let units[5] = 4
-let units[6] = 2
-let units[7] = 1
-let units[8] = 1
-let lsb  = 1.2/256
-let cu   = 3e-15
-let ctop = 788e-15
+let loads   = vector(3)
+let lsb = 1.2/256
 
 let k = 0
 repeat 3
@@ -113,6 +84,24 @@ repeat 3
   alterparam vsample = $&level
   reset
   tran 0.5n 16u
+
+  * bit weights b7 to b0 and bt, and the whole top-plate capacitance
+  meas tran pstep find v(ptop) at=0.5u
+  if abs(pstep - 1) > 0.01
+    echo "switch_settle: probe step of $&pstep V, not 1 V"
+    quit 1
+  end
+  let weights = vector(9)
+  let ctop = 0
+  let j = 0
+  foreach source vpb7 vpb6 vpb5 vpb4 vpb3 vpb2 vpb1 vpb0 vpbt vpvss
+    meas tran charge integ i($source) from=10n to=0.5u
+    if j < 9
+      let weights[j] = charge/pstep
+    end
+    let ctop = ctop + charge/pstep
+    let j = j + 1
+  end
 
   * sampled charge just ahead of the tsw edge and 300 ns after it
   meas tran supply find v(vdda) at=1u
@@ -128,12 +117,16 @@ repeat 3
   foreach plate b7 b6 b5 b4 b3 b2 b1 b0 bt
     meas tran vpb find v($plate) at=$&tbefore
     meas tran vpa find v($plate) at=$&tafter
-    let qb = qb - cu*units[j]*(vpb - level)
-    let qa = qa - cu*units[j]*(vpa - level)
+    let qb = qb - weights[j]*(vpb - level)
+    let qa = qa - weights[j]*(vpa - level)
     let j = j + 1
   end
   let errors[k]  = qb/ctop/lsb
   let injects[k] = (qa - qb)/ctop*1000
+
+  * load on vin, charge from the parked plates to the sampled level
+  meas tran qin integ i(vin) from=1u to=$&tbefore
+  let loads[k] = -qin/level
 
   * top-plate drift over 8 us with the plates held by the drivers
   meas tran vd0 find v(top) at=3.2u
@@ -157,11 +150,13 @@ let err_v100_lsb = abs(errors[1])
 let err_v114_lsb = abs(errors[2])
 let inject_mv = vecmax(abs(injects))
 let droop_mv  = vecmax(abs(droops))
+let vin_load_pf = vecmax(loads)*1e12
 echo "err_v090_lsb = $&err_v090_lsb"
 echo "err_v100_lsb = $&err_v100_lsb"
 echo "err_v114_lsb = $&err_v114_lsb"
 echo "inject_mv = $&inject_mv"
 echo "droop_mv = $&droop_mv"
+echo "vin_load_pf = $&vin_load_pf"
 echo "vin_na = $&vin_na"
 echo "pd_na = $&pd_na"
 .endc

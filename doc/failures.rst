@@ -120,3 +120,21 @@ re-run as one-device operating points on 2026-12-24.
    run the transient a second time after the measures, and the second pass
    reported the measure as failed. Power is now computed in the control
    section from the saved vectors.
+
+5.5 Block benches on the planned array
+   The switch and driver settling benches held ideal capacitors of the planned
+   3 fF unit on the plates (b7 384 fF with 2 fF of wiring), and the offset
+   bench 0.77 pF on the comparator input. The built array has 4.21 fF units
+   with 2.45 fF of bottom plate to substrate each and up to 346 fF of routing
+   a bit, so the benches left out about 660 fF on b7 and gave 0.84 pC from
+   VREF a conversion at code 0 where the array takes 3.65 pC (driver_settle
+   at ss_cold). Every block bench now instantiates sar_array, and the settling
+   benches take the bit weights from a second copy of the array whose top
+   plate steps by 1 V (540.06 fF on b7, 1094.15 fF on the top plate).
+
+5.6 Decision time at 1.2 mV
+   The decision time to cmp was first timed at 1.2 mV of overdrive on the
+   decision after a pushed one. In 2 of 20 samples at tt the decision went
+   the other way, because the top plate sat 0.3 to 0.9 mV below the level
+   that the offset implies by then. The offset bench now times that decision
+   at 1 LSB and keeps the 1.2 mV figure for the latch delay alone.
