@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: install all gmid unit array rtl logic blocks test signoff clean
+.PHONY: install all gmid unit array rtl logic blocks crossings test signoff clean
 
 all: unit array rtl
 
@@ -52,6 +52,11 @@ logic:
 blocks:
 	$(SIGNOFF) sim signoff/shearcap.toml switch_settle --corner ss_cold
 	$(SIGNOFF) sim signoff/shearcap.toml driver_settle --corner ss_cold
+
+# Shortest bench of each block at ss_cold, ff_lowv, ss_fastpass and ff_slowpass,
+# three runs at a time, table in build/crossings/table.md
+crossings: all
+	$(PYTHON) tools/crossings.py --out $(BUILD)/crossings --jobs 3
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
