@@ -34,8 +34,7 @@ BENCHES = [
     # deck runs once on the kit's plain models (nominal matching).
     ("comparator", "offset", ["--samples", "0"], [
         ("offset_mv", "mV"), ("cmp_hold_mv", "mV"), ("decision_ns", "ns"),
-        ("overdrive_mv", "mV"), ("delay_ns", "ns"), ("energy_fj", "fJ"),
-        ("clock_fj", "fJ"),
+        ("delay_ns", "ns"), ("energy_fj", "fJ"), ("clock_fj", "fJ"),
     ]),
     ("power-down block", "powerdown", [], [
         ("current_na", "nA"), ("vin_na", "nA"), ("vddd_na", "nA"),
