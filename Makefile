@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: install all gmid unit array lvs figure rtl logic blocks mismatch test signoff clean
+.PHONY: install all gmid unit array lvs figure rtl logic blocks mismatch crossings test signoff clean
 
 all: unit array rtl
 
@@ -67,6 +67,11 @@ blocks: rtl
 mismatch: all
 	$(SIGNOFF) sim benches/mismatch.toml convert --corner tt --samples 4 -j 4 --out $(BUILD)/mismatch
 	$(PYTHON) tools/mismatch_table.py $(BUILD)/mismatch | tee $(BUILD)/mismatch/table.md
+
+# Shortest bench of each block at ss_cold, ff_lowv, ss_fastpass and ff_slowpass,
+# three runs at a time, table in build/crossings/table.md
+crossings: all
+	$(PYTHON) tools/crossings.py --out $(BUILD)/crossings --jobs 3
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
