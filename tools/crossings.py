@@ -6,6 +6,7 @@
 import argparse
 import concurrent.futures
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -144,7 +145,8 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     runs = out / "runs"
-    runs.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(runs, ignore_errors=True)
+    runs.mkdir(parents=True)
 
     made = commit()
     jobs = [(bench, corner, extra) for _, bench, extra, _ in BENCHES for corner in CORNERS]

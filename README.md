@@ -45,6 +45,39 @@ In the same run the convert bench printed a top-plate droop over the conversion 
 
 The rows still open, and the parts of the specification not built yet, are listed in signoff/pending, which CI prints.
 
+## Block benches and crossings
+
+The block benches load each block with sar_array, the cell that signoff supplies (the schematic array with estimated wire loads until the drawn array is extracted). The settling benches take the bit weights from a second copy of the array whose top plate steps by 1 V, so the weights follow whatever netlist is simulated (540.06 fF on b7 and 1094.15 fF on the top plate for the schematic array). Table 2 gives their figures at tt and ss_cold, from `signoff sim signoff/shearcap.toml driver_settle switch_settle --corner tt,ss_cold` and `signoff sim signoff/shearcap.toml offset --corner tt` on commit a5a62f9.
+
+Table 2. Block bench figures with the built array (schematic netlists).
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| driver_settle: top-plate settling error at the bit-7, 6 and 5 decisions, worst | 2.09e-6 LSB | 1.78e-6 LSB |
+| driver_settle: charge from VREF in one conversion at code 0 | 3.651 pC | 3.649 pC |
+| switch_settle: sampled charge error from the parked plates, worst of vin 0.9, 1.0 and 1.14 V | 2.11e-4 LSB | 2.11e-4 LSB |
+| switch_settle: capacitance that vin sees while sampling, charge over the sampled step | 3.253 pF | 3.250 pF |
+| offset: comparator offset, mean and 3 sigma of 20 mismatch samples | -30.76 to 20.94 mV | |
+| offset: decision time, clkc fall to cmp at vdd/2, 1 LSB overdrive, worst of 20 samples | 22.2 ns | |
+
+`make crossings` runs the shortest bench of each block once at ss_cold and at the three crossings that benches/crossings.toml adds: ff_lowv (ff, 1.62 V, 85 C, passives low), ss_fastpass (ss, 1.62 V, -20 C, passives low) and ff_slowpass (ff, 1.98 V, 85 C, passives high). It runs three single-threaded runs at a time and writes build/crossings/table.md with the command behind every column. The offset deck runs there with `--samples 0`, which leaves out the offset row and its mismatch samples, so the comparator is simulated once at nominal matching. The settling, decision-time and hold budgets are rows of benches/crossings.toml, so signoff judges them there and CI never runs them. Table 3 gives the judged figures of the run on commit 658a446.
+
+Table 3. Block figures at the crossings (schematic netlists, every row met).
+
+| Figure | Limit | ss_cold | ff_lowv | ss_fastpass | ff_slowpass |
+|---|---|---|---|---|---|
+| switch_settle: sampled charge error, worst of three inputs | at most 0.05 LSB | 2.11e-4 | 1.24e-3 | 2.11e-4 | 4.21e-4 |
+| driver_settle: settling error at bits 7, 6 and 5, worst | at most 0.05 LSB | 1.78e-6 | 1.82e-4 | 1.78e-6 | 2.09e-4 |
+| offset: comparator offset at nominal matching | within 65 mV | -0.16 | -0.28 | -0.16 | -0.16 |
+| offset: decision time at 1 LSB overdrive | at most 500 ns | 31.9 | 28.1 | 31.9 | 16.4 |
+| offset: excursion of cmp through the reset phase | at most 100 mV | 11.3 | 14.6 | 11.3 | 19.6 |
+| powerdown: current from vdda, vref and vcm | at most 250 nA | 0.25 | 2.92 | 0.25 | 1.26 |
+| wakeup: release to the start of sampling | at most 2 us | 1.0017 | 1.0014 | 1.0017 | 1.0012 |
+| wakeup: first code against a steady one (243 in each) | at most 1 LSB | 0 | 0 | 0 | 0 |
+| cts: top plate to all but the switched plates | at most 2 % | 1.30 | 1.30 | 1.30 | 1.30 |
+
+No block holds a kit resistor or capacitor (the comparator's decap is a MOS device), so the passive corners move nothing. ss_fastpass gave exactly the figures of ss_cold, and the cts bench gave the same schematic array (1080.1 fF switched, 540.06 fF on b7) with the cap corner low and high. The convert bench is not run at the crossings.
+
 ## Set-up
 
 On a fresh machine, two commands do all the set-up. The first installs the Python packages and runs the main job, which draws and extracts the unit capacitor, types the array and compiles the logic. The second runs the tests: pytest and the whole `signoff run` of the configuration.
