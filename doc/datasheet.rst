@@ -27,13 +27,15 @@ Table 1 lists the pins.
    * - vin
      - analog in
      - 0 to 1.2 V
-     - benches drive it through 10 kOhm
+     - benches drive it through 10 kOhm; it sees 1.51 pF while sampling
+       (switch_settle, vin_load_pf at ss_cold on the extracted array,
+       ``make crossings`` on commit 91c7853)
    * - vref
      - supply
      - 1.2 V
-     - benches drive it through 10 Ohm; the array draws about 0.84 pC per
-       conversion at code 0 (driver_settle bench at ss_cold, ``make blocks``
-       of 2026-12-24)
+     - benches drive it through 10 Ohm; the array draws 4.31 pC per
+       conversion at code 0, 0.43 uA at 100 kS/s (driver_settle, ref_pc at
+       ss_cold on the extracted array, ``make crossings`` on commit 91c7853)
    * - vcm
      - analog in
      - 0.6 V
@@ -94,7 +96,8 @@ conversion, closes the top-plate switch, stops the comparator enable and drives
 the plates to 0111 1111. On the next falling edge the plates are parked on vss
 and the comparator supply is cut. Each of the two steps moves the top plate by
 at most VREF/2 from vcm, so it stays above ground (+72 mV at ff_hot with vin at
-VREF in the pd_entry bench), where parking the plates at once took it to
+VREF in the pd_entry bench, ``make blocks`` on the schematic array at design
+time, where the logic before this change gave -312 mV), where parking the plates at once took it to
 about vcm - vin. A comparator enable retimed on the entry edge lets the
 comparator start one evaluation at that falling edge, with its input held at
 vcm, before its supply is cut, and its output is ignored. The first rising
@@ -131,7 +134,7 @@ logic's cell count is that of the stock flow in the same run.
        0.044 fF top to substrate, 2.45 fF bottom to substrate
    * - sar_array
      - 256 units with a ring of 68 dummies on vss, drawn; every bench
-       simulates its flat Magic extraction (Section 6)
+       simulates its flat Magic extraction (Section 7)
    * - sar_input_switch
      - nine LVT transmission gates and a minimum standard-Vt top-plate switch
    * - sar_drivers
@@ -208,21 +211,23 @@ and typical conditions over the eight conversions of the convert bench.
      - Power
      - Source
    * - vdda, vref and vcm (the specification's row)
-     - 0.646 uW
-     - convert bench at tt, power_uw (design-time run of 2026-12-24)
+     - 0.689 uW
+     - convert bench at tt, power_uw, extracted array (run CI-2)
    * - vddd, kit buffers
      - 0.080 uW
-     - convert bench at tt, vddd_uw: the transistor-level sky130_fd_sc_hd
-       buffers between the logic and the analog blocks and on the output pins
+     - convert bench at tt, vddd_uw (run CI-2): the transistor-level
+       sky130_fd_sc_hd buffers between the logic and the analog blocks and on
+       the output pins
    * - vddd, logic
      - 4.74 uW
-     - flow bench, logic_power_typical_uw: OpenSTA's power of the routed
+     - flow bench, logic_power_typical_uw (4.737 uW in run CI-2): OpenSTA's power of the routed
        logic under the tt_025C_1v80 Liberty with its extracted parasitics and
        a 1 MHz clock (3.61 uW at ss_n40C_1v60, 5.51 uW at ff_n40C_1v95)
 
 The logic figure is not simulated. OpenSTA takes rst_n and pd as static, cmp
 as changing in half of the cycles, and propagates that activity through the
-cells. With cmp held still as well, the same netlist gives 3.07 uW, drawn by
+cells. With cmp held still as well, a design-time OpenSTA run of the same
+netlist gives 3.07 uW, drawn by
 the clock tree and the flip-flops' clock pins alone, so about two thirds of
 the logic's power does not depend on the activity. The whole macro therefore
 draws about 5.5 uW at typical, which exceeds the 2 uW of the specification's
@@ -324,3 +329,256 @@ routing or guard ring.
      - 48.94 um x 48.94 um
      - 2396 um2
      - 0.453 fF/um2
+
+8 Conversion accuracy
+---------------------
+
+The convert bench converts one warm-up input and then the eight DC inputs of
+Table 8, with the logic co-simulated and the extracted array in place. The
+inputs lie at fractions of an LSB, four of them a quarter LSB from the bit-7
+transition or a bit-6 transition, so a small shift of a transition shows as a
+code error. The table gives how far each input lies from the transitions
+below and above it. A shift of one transition past that distance gives an
+error of 1, and a further LSB gives an error of 2, which fails the
+specification's limit.
+
+.. list-table:: Table 8. DC inputs of the convert bench
+   :header-rows: 1
+
+   * - Input
+     - Ideal code
+     - Transition below
+     - Transition above
+   * - 13.40 LSB (62.81 mV)
+     - 13
+     - 0.40 LSB
+     - 0.60 LSB
+   * - 63.75 LSB (298.83 mV)
+     - 63
+     - 0.75 LSB
+     - 0.25 LSB
+   * - 100.10 LSB (469.22 mV)
+     - 100
+     - 0.10 LSB
+     - 0.90 LSB
+   * - 127.75 LSB (598.83 mV)
+     - 127
+     - 0.75 LSB
+     - 0.25 LSB
+   * - 128.25 LSB (601.17 mV)
+     - 128
+     - 0.25 LSB
+     - 0.75 LSB
+   * - 170.60 LSB (799.69 mV)
+     - 170
+     - 0.60 LSB
+     - 0.40 LSB
+   * - 192.25 LSB (901.17 mV)
+     - 192
+     - 0.25 LSB
+     - 0.75 LSB
+   * - 242.90 LSB (1138.59 mV)
+     - 242
+     - 0.90 LSB
+     - 0.10 LSB
+
+Table 9 gives the worst code error and the converting power at every corner
+and crossing, with nominal device matching. The post script also fits a
+straight line through the eight codes and gives the offset error and the gain
+error at full scale in LSB. With every code exact these eight inputs give
++0.14 LSB and -0.28 LSB, which is the fit's own quantisation floor.
+
+Run CI-2 is the clean-clone ``.ci/run`` of 2026-12-24 on commit fc7da0a. In
+every run all eight codes equal their ideal codes. The droop is the top
+plate's error just before the bit-0 decision against charge conservation
+with ideal bit weights, so it holds the array's ratio errors as well as
+leakage.
+
+.. list-table:: Table 9. Convert bench on the extracted array, nominal matching
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Worst code error
+     - vdda, vref and vcm
+     - vddd buffers
+     - Top-plate droop
+   * - tt (1.8 V, 27 C)
+     - CI-2
+     - 0
+     - 0.689 uW
+     - 0.080 uW
+     - 0.46 mV
+   * - ss_cold (1.62 V, -20 C)
+     - CI-2
+     - 0
+     - 0.604 uW
+     - 0.060 uW
+     - 0.30 mV
+   * - ff_hot (1.98 V, 85 C)
+     - CI-2
+     - 0
+     - 0.806 uW
+     - 0.154 uW
+     - 0.63 mV
+   * - ff_lowv (1.62 V, 85 C)
+     - crossings, 91c7853
+     - 0
+     - 0.649 uW
+     - 0.075 uW
+     - 0.41 mV
+   * - ss_fastpass (1.62 V, -20 C)
+     - crossings, 91c7853
+     - 0
+     - 0.604 uW
+     - 0.060 uW
+     - 0.30 mV
+   * - ff_slowpass (1.98 V, 85 C)
+     - crossings, 91c7853
+     - 0
+     - 0.806 uW
+     - 0.154 uW
+     - 0.63 mV
+
+Table 10 gives four fixed-seed mismatch samples of every device at tt
+(``make mismatch`` on commit 2db60f4, extracted array). The codes move
+together, by the comparator's own offset (a 3 sigma of -31 to +21 mV, or
+about -6.6 to +4.5 LSB, from the offset row's 20 samples), and the gain error
+stays within the fit's quantisation spread of about 0.5 LSB. The converter's
+offset is untrimmed. Its offset error is therefore set by the comparator, and
+the convert row, which the specification states at nominal matching, does not
+bound it.
+
+.. list-table:: Table 10. Convert bench with device mismatch at tt (make mismatch)
+   :header-rows: 1
+
+   * - Seed
+     - Code errors of the eight inputs (LSB)
+     - Offset error
+     - Gain error
+     - Power
+   * - 1
+     - -2 -1 -2 -1 -2 -1 -2 -1
+     - -1.66 LSB
+     - +0.31 LSB
+     - 0.685 uW
+   * - 2
+     - -2 -1 -2 -1 -2 -1 -2 -1
+     - -1.66 LSB
+     - +0.31 LSB
+     - 0.684 uW
+   * - 3
+     - 0 0 -1 0 -1 0 -1 0
+     - -0.12 LSB
+     - -0.49 LSB
+     - 0.680 uW
+   * - 4
+     - -1 -1 -2 -1 -2 -1 -2 -1
+     - -1.12 LSB
+     - -0.49 LSB
+     - 0.685 uW
+
+Four samples give no yield. The linearity and SNDR rows over 200 draws are for
+the model, which is not built yet.
+
+9 Corners and crossings
+-----------------------
+
+Besides the three corners of the specification's rows, each block's shortest
+bench was run once at the crossings that the specification's ranges allow.
+They are ff_lowv (ff, 1.62 V, 85 C), ss_fastpass (ss, 1.62 V, -20 C, fast
+passives) and ff_slowpass (ff, 1.98 V, 85 C, slow passives), together with
+ss_cold. The settling, decision-time and hold budgets are rows of the
+crossings configuration (benches/crossings.toml), which CI does not run.
+Table 11 gives the figures of ``make crossings`` on commit 91c7853, with the
+extracted array. Every row was met, and no block had to be mended.
+
+.. list-table:: Table 11. Block benches at the crossings (make crossings, commit 91c7853)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_lowv
+     - ss_fastpass
+     - ff_slowpass
+   * - switch_settle: sampled charge error, worst of vin 0.9, 1.0 and 1.14 V
+     - 0.05 LSB
+     - 2.1e-4
+     - 1.26e-3
+     - 2.1e-4
+     - 4.2e-4
+   * - switch_settle: capacitance seen by vin while sampling
+     -
+     - 1.51 pF
+     - 1.52 pF
+     - 1.51 pF
+     - 1.52 pF
+   * - driver_settle: settling error at bits 7, 6 and 5, worst
+     - 0.05 LSB
+     - 1.5e-5
+     - 1.8e-4
+     - 1.5e-5
+     - 2.2e-4
+   * - driver_settle: charge from vref, one conversion at code 0
+     -
+     - 4.31 pC
+     - 4.33 pC
+     - 4.31 pC
+     - 4.30 pC
+   * - offset: comparator offset, nominal matching
+     - 65 mV
+     - -0.16 mV
+     - -0.28 mV
+     - -0.16 mV
+     - -0.16 mV
+   * - offset: decision time at 1 LSB overdrive
+     - 500 ns
+     - 31.9 ns
+     - 28.1 ns
+     - 31.9 ns
+     - 16.4 ns
+   * - offset: excursion of cmp through the reset phase
+     - 100 mV
+     - 11.3 mV
+     - 14.6 mV
+     - 11.3 mV
+     - 19.6 mV
+   * - powerdown: current from vdda, vref and vcm
+     - 250 nA
+     - 0.25 nA
+     - 2.92 nA
+     - 0.25 nA
+     - 1.26 nA
+   * - wakeup: release to the start of sampling
+     - 2 us
+     - 1.0017 us
+     - 1.0014 us
+     - 1.0017 us
+     - 1.0012 us
+   * - wakeup: first code against a steady one (243)
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - 0
+   * - convert: worst code error of the eight inputs
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - 0
+   * - convert: analog and reference power
+     -
+     - 0.604 uW
+     - 0.649 uW
+     - 0.604 uW
+     - 0.806 uW
+
+The convert figures at the crossings come from one run of
+``signoff sim benches/crossings.toml convert --corner ff_lowv,ss_fastpass,ff_slowpass``
+on commit 91c7853, and those at ss_cold from run CI-2. No block holds a kit
+resistor or capacitor, and the extraction of the metal array does not follow
+the kit's capacitor corner, so ss_fastpass gives exactly the figures of
+ss_cold and the cts bench gives the same 1085.1 fF at every crossing. The
+passive crossings therefore test nothing beyond the transistor corners.

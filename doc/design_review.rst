@@ -197,8 +197,8 @@ top-plate-to-substrate budget.
 ---------------------------
 
 The first cut was reviewed from its built netlists and from the convert
-bench's waveforms. Table 4 lists the findings on the logic, the convert bench
-and the power figures, with what became of each.
+bench's waveforms. Table 4 lists the findings on the block benches, the logic,
+the convert bench and the power figures, with what became of each.
 
 .. list-table:: Table 4. Findings on the first cut
    :header-rows: 1
@@ -209,6 +209,21 @@ and the power figures, with what became of each.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - driver_settle and switch_settle put ideal capacitors of a 3 fF unit on
+       the plates and offset put 0.77 pF on the comparator input, while the
+       built array has 4.21 fF units with their bottom-plate and routing
+       capacitance. The benches left out about 660 fF on b7, and the datasheet
+       draft gave 0.84 pC from vref a conversion at code 0.
+     - medium
+     - Every block bench instantiates sar_array, which is now the flat
+       extraction of the drawn array. The settling benches take the bit
+       weights from a second copy of the array. On the extraction vin sees
+       1.51 pF while sampling and vref gives 4.31 pC a conversion at code 0
+       (ss_cold), and the datasheet's pin table states both.
+     - switch_settle, driver_settle and offset at every crossing
+       (``make crossings`` on commit 91c7853, settling error at most
+       2.2e-4 LSB against the 0.05 LSB budget).
    * - D2
      - The power row counts vdda, vref and vcm, while the specification's
        summary bounds the whole macro while converting. The kit buffers on
@@ -238,7 +253,9 @@ and the power figures, with what became of each.
        the top plate by at most VREF/2. Parking half a cycle later alone did
        not help (design failure note 4.3). Reset still parks at once, because
        it must not depend on a running clock.
-     - pd_entry bench at ff_hot (make blocks), logic bench checks that the
+     - pd_entry bench at ff_hot (make blocks): lowest top-plate voltage on
+       entry -312 mV before the change and +72 mV after it, on the schematic
+       array at design time. The logic bench checks that the
        switch is closed for half a cycle before park rises, that the plates
        sit at 0111 1111 meanwhile, and that park has fallen when sampling
        starts.
