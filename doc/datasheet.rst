@@ -299,7 +299,10 @@ spine and carry about 0.13 fF more than a unit inside a row.
      - 4.657 fF
      - 0.43 % of the array
 
-At the bit-7 transition b7 falls 0.082 LSB short of the other bits together.
+At the bit-7 transition b7 falls 0.082 LSB short of the other bits together
+(the cts bench's b7_step_lsb), against the design's budget of 0.2 LSB for the
+routing ratio error there, of which half moves the transition. The largest
+error of any bit is 0.057 LSB (worst_bit_lsb).
 
 Table 7 compares the drawn array with an array of cap_mim_m3_1 units of the
 same switched capacitance, which was not drawn. Its unit is 1.306 um square,
