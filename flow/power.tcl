@@ -2,18 +2,12 @@
 # power.tcl    routed logic power at 1 MHz, one Liberty corner
 # ------------------------------------------------------------------------------
 
-set results $::env(SHEARCAP_RESULTS)
 set corner  $::env(SHEARCAP_CORNER)
 set files   {slow sky130_fd_sc_hd__ss_n40C_1v60.lib
              typical sky130_fd_sc_hd__tt_025C_1v80.lib
              fast sky130_fd_sc_hd__ff_n40C_1v95.lib}
-
-read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/[dict get $files $corner]
-read_verilog $results/6_final.v
-link_design sar_logic
-read_spef $results/6_final.spef
-read_sdc $::env(SHEARCAP_ROOT)/flow/constraint.sdc
-set_propagated_clock [all_clocks]
+set liberty [dict get $files $corner]
+source [file join [file dirname [info script]] routed.tcl]
 
 # Activity while converting
 # The clock toggles at the constraint's 1 MHz. rst_n and pd hold still, and

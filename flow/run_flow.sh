@@ -17,29 +17,25 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES="${
 }
 
 results=results/sky130hd/sar_logic/base
-for corner in slow fast; do
+
+# One OpenSTA script at one corner, printing the lines that match its pattern
+measure() {
+    local script=$1 corner=$2 pattern=$3
     SHEARCAP_RESULTS=$results SHEARCAP_ROOT=$root SHEARCAP_CORNER=$corner \
-        sta -no_init -exit "$root/flow/slack.tcl" > "slack_$corner.log" 2>&1 || {
-        tail -30 "slack_$corner.log" >&2
+        sta -no_init -exit "$root/flow/$script.tcl" > "${script}_$corner.log" 2>&1 || {
+        tail -30 "${script}_$corner.log" >&2
         exit 1
     }
-    grep -E '^(setup|hold|slack)_[a-z]+_ns = ' "slack_$corner.log"
-done
-
-for corner in slow typical fast; do
-    SHEARCAP_RESULTS=$results SHEARCAP_ROOT=$root SHEARCAP_CORNER=$corner \
-        sta -no_init -exit "$root/flow/power.tcl" > "power_$corner.log" 2>&1 || {
-        tail -30 "power_$corner.log" >&2
-        exit 1
-    }
-    grep -E '^logic_power_[a-z]+_uw = ' "power_$corner.log"
-done
-
-SHEARCAP_RESULTS=$results SHEARCAP_ROOT=$root sta -no_init -exit "$root/flow/leakage.tcl" > leakage.log 2>&1 || {
-    tail -30 leakage.log >&2
-    exit 1
+    grep -E "$pattern" "${script}_$corner.log"
 }
-grep -E '^leakage_na = ' leakage.log
+
+for corner in slow fast; do
+    measure slack "$corner" '^(setup|hold|slack)_[a-z]+_ns = '
+done
+for corner in slow typical fast; do
+    measure power "$corner" '^logic_power_[a-z]+_uw = '
+done
+measure leakage ff_100C '^leakage_na = '
 
 # Routing violations after the detailed router's last iteration
 count=$(grep -E 'Number of violations = [0-9]+' "logs/sky130hd/sar_logic/base/5_2_route.log" | tail -1 | grep -oE '[0-9]+\.?$' | tr -d . || true)
