@@ -95,10 +95,13 @@ pd is sampled on every rising edge. An edge with pd high abandons any
 conversion, closes the top-plate switch, stops the comparator enable and drives
 the plates to 0111 1111. On the next falling edge the plates are parked on vss
 and the comparator supply is cut. Each of the two steps moves the top plate by
-at most VREF/2 from vcm, so it stays above ground (+72 mV at ff_hot with vin at
-VREF in the pd_entry bench, ``make blocks`` on the schematic array at design
-time, where the logic before this change gave -312 mV), where parking the plates at once took it to
-about vcm - vin. A comparator enable retimed on the entry edge lets the
+at most VREF/2 from vcm, where parking the plates at once took it to about
+vcm - vin. On the extracted array with vin at VREF, the pd_entry bench on
+commit 4a60643 still gives a lowest top-plate voltage of -195 mV at tt,
+-204 mV at ss_cold and -189 mV at ff_hot, below ground for about 1 ns,
+against -312 mV at ff_hot before this change. The b7 edge of the first step
+also drags the other plates down through the top plate while their weak
+pull-ups hold them. This remainder is listed as open. A comparator enable retimed on the entry edge lets the
 comparator start one evaluation at that falling edge, with its input held at
 vcm, before its supply is cut, and its output is ignored. The first rising
 edge with pd low releases park and starts cycle 0, so

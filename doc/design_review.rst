@@ -254,8 +254,11 @@ the convert bench and the power figures, with what became of each.
        not help (design failure note 4.3). Reset still parks at once, because
        it must not depend on a running clock.
      - pd_entry bench at ff_hot (make blocks): lowest top-plate voltage on
-       entry -312 mV before the change and +72 mV after it, on the schematic
-       array at design time. The logic bench checks that the
+       entry -312 mV before the change and +72 mV after it on the schematic
+       array, but -189 mV after it on the extracted array (commit 4a60643,
+       below ground for about 1 ns; -195 mV at tt, -204 mV at ss_cold), so
+       the finding stays open in signoff/pending (design failure note 4.4).
+       The logic bench checks that the
        switch is closed for half a cycle before park rises, that the plates
        sit at 0111 1111 meanwhile, and that park has fallen when sampling
        starts.

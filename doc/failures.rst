@@ -108,7 +108,21 @@ re-run as one-device operating points on 2026-12-24.
    switch is closed or not. The entry edge now also drives the plates to
    0111 1111, and park follows half a cycle later. Each step moves the top
    plate by at most VREF/2 from vcm, and the same bench on the fixed logic
-   gives +72 mV as the lowest top-plate voltage.
+   gives +72 mV as the lowest top-plate voltage on the schematic array.
+
+4.4 The mid-scale entry step still undershoots on the extracted array
+   On the extracted array the same bench gives -189 mV at ff_hot (-195 mV at
+   tt, -204 mV at ss_cold), below ground for about 1 ns. From code 255 the
+   first step drops b7 alone by VREF in about a nanosecond. The top plate
+   follows it, and through the top plate it drags b6 down to 0.71 V while
+   b6's LVT pull-up holds it, which adds about 0.2 V to the step. The
+   extracted array damps this less than the schematic one, whose estimated
+   wire loads put more capacitance on every plate. Holding the plates on
+   the entry edge and taking them to 0111 1111 only on the next falling edge,
+   with the top-plate switch then closed for half a cycle, gave -185 mV at
+   ff_hot. The switch's time constant of about 5 ns is far longer than the
+   driver's edge, so that change was not kept. The remainder stays open. A
+   slower b7 pull-down on entry, or steps of at most VREF/4, would meet it.
 
 5 Benches
 ---------
