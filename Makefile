@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: install all gmid unit array lvs figure rtl logic blocks mismatch crossings test signoff clean
+.PHONY: install all gmid unit array lvs figure rtl logic blocks mismatch crossings plots test signoff clean
 
 all: unit array rtl
 
@@ -72,6 +72,22 @@ mismatch: all
 # three runs at a time, table in build/crossings/table.md
 crossings: all
 	$(PYTHON) tools/crossings.py --out $(BUILD)/crossings --jobs 3
+
+# Datasheet figures in doc/figures and the energy table in build/plots/energy.md.
+# The model curves need the model and agreement benches, and stop the target
+# with an error until both exist. Add FLOW=folder to take the logic's power
+# from a flow bench run instead of run CI-2's figures.
+PLOT_CORNERS := tt,ss_cold,ff_hot
+
+plots: all
+	$(SIGNOFF) sim benches/plots.toml energy --corner $(PLOT_CORNERS) -j 2 --out $(BUILD)/plots/energy
+	$(PYTHON) tools/plots.py energy $(BUILD)/plots/energy $(if $(FLOW),--flow $(FLOW)) > $(BUILD)/plots/energy.md
+	cat $(BUILD)/plots/energy.md
+	$(SIGNOFF) sim signoff/shearcap.toml wakeup --corner tt --out $(BUILD)/plots/wakeup
+	$(PYTHON) tools/plots.py wakeup $(BUILD)/plots/wakeup
+	$(SIGNOFF) sim signoff/shearcap.toml model --corner $(PLOT_CORNERS) -j 2 --out $(BUILD)/plots/model
+	$(SIGNOFF) sim signoff/shearcap.toml agreement --corner $(PLOT_CORNERS) -j 2 --out $(BUILD)/plots/agreement
+	$(PYTHON) tools/plots.py model $(BUILD)/plots/model $(BUILD)/plots/agreement
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
