@@ -144,7 +144,8 @@ def energy(arguments):
 
     if arguments.flow:
         logic = flow_logic(arguments.flow)
-        logic_source = f"flow bench under {arguments.flow}"
+        logic_source = (f"signoff sim signoff/shearcap.toml flow, commit {commit()}, "
+                        f"{run_date(next(Path(arguments.flow).rglob('*.log')))}")
     else:
         logic = LOGIC_CI2
         logic_source = "flow bench of run CI-2 (commit fc7da0a)"
@@ -159,26 +160,30 @@ def energy(arguments):
         values.append(logic[LIBERTY[corner]] * scale)
         colours = ["tab:blue"] * 6 + ["tab:orange", "tab:red"]
         places = np.arange(len(values))
-        axis.barh(places, values, color=colours)
+        # vcm takes back more charge than it gives, so its bar is hatched at
+        # its magnitude on the log axis.
+        sizes = np.abs(values)
+        axis.barh(places, sizes, color=colours, hatch=["//" if value < 0 else "" for value in values],
+                  edgecolor="white", linewidth=0)
         axis.set_xscale("log")
-        axis.set_xlim(1e-3, 200)
+        axis.set_xlim(1e-3, 1e3)
         axis.invert_yaxis()
         for place, value in zip(places, values):
-            axis.text(value * 1.15, place, f"{value:.3g}", va="center", fontsize=7)
-        axis.set_title(f"{corner} ({record['vdd']:g} V, {record['temp']:g} C)", fontsize=9)
+            axis.text(abs(value) * 1.15, place, f"{value:.3g}" + (" (taken back)" if value < 0 else ""),
+                      va="center", fontsize=7)
+        analog = record["figures"]["analog_uw"]
+        axis.set_title(f"{corner} ({record['vdd']:g} V, {record['temp']:g} C)\n"
+                       f"vdda, vref and vcm {analog * scale:.2f} pJ ({analog:.3f} uW)", fontsize=9)
         axis.set_xlabel("energy per conversion (pJ)", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(axis="x", which="major", color="0.85")
-        analog = record["figures"]["analog_uw"]
-        axis.text(0.98, 0.03, f"vdda, vref, vcm: {analog * scale:.2f} pJ\n({analog:.3f} uW at 100 kS/s)",
-                  transform=axis.transAxes, ha="right", va="bottom", fontsize=7)
     axes[0].set_yticks(np.arange(len(labels)), labels)
     figure.suptitle("Energy per conversion by block at 100 kS/s (logic at its Liberty corner)", fontsize=10)
     commits = sorted({runs[corner]["commit"] for corner in CORNERS})
     dates = sorted({runs[corner]["date"] for corner in CORNERS})
     footer(figure, f"signoff sim benches/plots.toml energy --corner {','.join(CORNERS)}, commit {', '.join(commits)}, "
                    f"{', '.join(dates)}; logic: {logic_source}")
-    figure.tight_layout(rect=(0, 0.04, 1, 0.95))
+    figure.tight_layout(rect=(0, 0.04, 1, 0.97))
     save(figure, Path(arguments.out) / "energy_split.png")
 
     print(energy_table(runs, logic, logic_source))
