@@ -15,7 +15,13 @@ with VCM. One LSB is VREF/256 = 4.69 mV, and the code is floor(vin/LSB).
 2 Pins
 ------
 
-Table 1 lists the pins.
+Table 1 lists the pins. The benches drive vin through 10 kOhm, vref through
+10 Ohm and vcm through 1 kOhm (benches/sar_frame.spice), and the figures below
+hold for sources of those impedances. The charges per conversion come from the
+energy bench over the eight inputs of the convert bench (``make plots``,
+tt on commit 799c04d, ss_cold and ff_hot on commit b60ed0e, extracted
+array). A source delivers the charge given, and takes back the difference
+between that and the net charge.
 
 .. list-table:: Table 1. Pins
    :header-rows: 1
@@ -27,19 +33,25 @@ Table 1 lists the pins.
    * - vin
      - analog in
      - 0 to 1.2 V
-     - benches drive it through 10 kOhm; it sees 1.51 pF while sampling
+     - source impedance 10 kOhm; it sees 1.51 pF while sampling
        (switch_settle, vin_load_pf at ss_cold on the extracted array,
-       ``make crossings`` on commit 91c7853)
+       ``make crossings`` on commit 91c7853); it delivers 0.218, 0.221 and
+       0.226 pC per conversion at tt, ss_cold and ff_hot, net 0.109, 0.107
+       and 0.119 pC
    * - vref
      - supply
      - 1.2 V
-     - benches drive it through 10 Ohm; the array draws 4.31 pC per
-       conversion at code 0, 0.43 uA at 100 kS/s (driver_settle, ref_pc at
-       ss_cold on the extracted array, ``make crossings`` on commit 91c7853)
+     - source impedance 10 Ohm; it delivers 4.08, 3.79 and 4.13 pC per
+       conversion at tt, ss_cold and ff_hot, net 3.37 pC (0.34 uA at
+       100 kS/s) at all three; the array draws 4.31 pC per conversion at
+       code 0, 0.43 uA at 100 kS/s (driver_settle, ref_pc at ss_cold on the
+       extracted array, ``make crossings`` on commit 91c7853)
    * - vcm
      - analog in
      - 0.6 V
-     - benches drive it through 1 kOhm
+     - source impedance 1 kOhm; it delivers 0.206, 0.148 and 0.242 pC per
+       conversion at tt, ss_cold and ff_hot, and takes back 0.072 pC more
+       than it delivers at all three
    * - vdda, vddd, vss
      - supply
      - 1.62 to 1.98 V
@@ -116,6 +128,20 @@ macro then waits in power-down until pd is low. Reset parks the plates at once,
 because it must not depend on a running clock, so a reset in the middle of a
 conversion still pulls the top plate to about vcm - vin for the top-plate
 switch's time constant. No bench covers that case.
+
+Figure 2 shows the release from power-down at tt with vin at the centre of
+code 243, from the wakeup bench. Sampling starts 1.0014 us after pd falls,
+within the 2 us limit, and the first valid carries code 243, the code of a
+steady conversion. As the top-plate switch closes at the start of sampling,
+the bottom plates move from vss to vin and kick the top plate to 1.12 V,
+from which it settles to vcm within 50 ns. At the bit-7 trial of every conversion of this input the
+top plate falls to -0.33 V for about 6 ns before it settles near
+vcm - vin + VREF/2.
+
+.. figure:: figures/wakeup.png
+
+   Figure 2. Wake-up at tt (``signoff sim signoff/shearcap.toml wakeup
+   --corner tt`` on commit f43ccab, plotted by tools/plots.py)
 
 4 Blocks
 --------
@@ -204,37 +230,108 @@ well as assert pd.
 ------------------
 
 The specification's power row counts vdda, vref and vcm, while its summary
-bounds the whole macro while converting. Table 5 gives each supply at 100 kS/s
-and typical conditions over the eight conversions of the convert bench.
+bounds the whole macro while converting at 2 uW. The energy bench
+(benches/energy.py in benches/plots.toml, run by ``make plots``) simulates
+the warm-up and the eight DC inputs of the convert bench on a copy of the top
+level that the bench generates from cells/sar_adc.spice at run time, with a
+0 V source in series with each block's supply pin. The comparator draws from
+vddc, which the header in sar_powerdown takes from vdda, so the power-down
+block's share is its own vdda current less the comparator's. The bench fails
+unless the metered currents add up to the vdda and vref sources within 1 %,
+and in these runs they agreed within 0.0001 %. The codes of every run equal
+those of the convert bench.
 
-.. list-table:: Table 5. Converting power at 100 kS/s, typical
+Table 5 gives the energy per conversion of each block over the eight
+conversions, on the extracted array. At 100 kS/s, 1 pJ per conversion is
+0.1 uW. The tt column comes from commit 799c04d, and the ss_cold and ff_hot
+columns from one run of
+``signoff sim benches/plots.toml energy --corner ss_cold,ff_hot`` on commit
+b60ed0e. The logic's row is the flow bench's OpenSTA power at 1 MHz
+(``signoff sim signoff/shearcap.toml flow`` on commit b60ed0e, the same
+figures as run CI-2) at the Liberty corner named in each cell.
+
+.. list-table:: Table 5. Energy per conversion by block at 100 kS/s (energy and flow benches, make plots)
    :header-rows: 1
 
-   * - Supply
-     - Power
-     - Source
+   * - Block
+     - tt (1.8 V, 27 C)
+     - ss_cold (1.62 V, -20 C)
+     - ff_hot (1.98 V, 85 C)
+     - Limit
+   * - comparator, through the header (vdda)
+     - 1.23 pJ
+     - 0.752 pJ
+     - 1.87 pJ
+     -
+   * - plate drivers' gate logic (vdda)
+     - 0.709 pJ
+     - 0.544 pJ
+     - 0.974 pJ
+     -
+   * - reference, the array's switching (vref)
+     - 4.05 pJ
+     - 4.05 pJ
+     - 4.04 pJ
+     -
+   * - input switch drive (vdda)
+     - 0.130 pJ
+     - 0.100 pJ
+     - 0.180 pJ
+     -
+   * - power-down block, header and clock gate (vdda)
+     - 0.817 pJ
+     - 0.638 pJ
+     - 1.03 pJ
+     -
+   * - common mode (vcm)
+     - -0.043 pJ
+     - -0.044 pJ
+     - -0.043 pJ
+     -
    * - vdda, vref and vcm (the specification's row)
-     - 0.689 uW
-     - convert bench at tt, power_uw, extracted array (run CI-2)
-   * - vddd, kit buffers
-     - 0.080 uW
-     - convert bench at tt, vddd_uw (run CI-2): the transistor-level
-       sky130_fd_sc_hd buffers between the logic and the analog blocks and on
-       the output pins
-   * - vddd, logic
-     - 4.74 uW
-     - flow bench, logic_power_typical_uw (4.737 uW in run CI-2): OpenSTA's power of the routed
-       logic under the tt_025C_1v80 Liberty with its extracted parasitics and
-       a 1 MHz clock (3.61 uW at ss_n40C_1v60, 5.51 uW at ff_n40C_1v95)
+     - 6.89 pJ, 0.689 uW
+     - 6.04 pJ, 0.604 uW
+     - 8.06 pJ, 0.806 uW
+     - 2 uW
+   * - kit buffers (vddd)
+     - 0.789 pJ
+     - 0.606 pJ
+     - 1.51 pJ
+     -
+   * - logic, OpenSTA at 1 MHz (vddd, not simulated)
+     - 47.4 pJ (tt_025C_1v80)
+     - 36.1 pJ (ss_n40C_1v60)
+     - 55.1 pJ (ff_n40C_1v95)
+     -
+   * - whole macro (the specification's summary)
+     - 5.50 uW
+     - 4.27 uW
+     - 6.46 uW
+     - 2 uW
+
+The reference's 4.05 pJ is set by the array and VREF, so it hardly moves
+with the corner, and it is nearly 60 % of the analog energy at tt. The vcm
+source takes back 0.072 pC per conversion more than it delivers, so its share
+is negative. The totals of vdda, vref and vcm equal the convert bench's
+power_uw of run CI-2 at all three corners. The kit buffers give 0.151 uW at
+ff_hot against the convert bench's 0.154 uW in that run. Figure 3 shows the
+split on a logarithmic scale.
+
+.. figure:: figures/energy_split.png
+
+   Figure 3. Energy per conversion by block (``signoff sim
+   benches/plots.toml energy`` at tt on commit 799c04d and at ss_cold and
+   ff_hot on commit b60ed0e, the flow bench for the logic, plotted by
+   tools/plots.py)
 
 The logic figure is not simulated. OpenSTA takes rst_n and pd as static, cmp
 as changing in half of the cycles, and propagates that activity through the
 cells. With cmp held still as well, a design-time OpenSTA run of the same
-netlist gives 3.07 uW, drawn by
-the clock tree and the flip-flops' clock pins alone, so about two thirds of
-the logic's power does not depend on the activity. The whole macro therefore
-draws about 5.5 uW at typical, which exceeds the 2 uW of the specification's
-summary, although the row, which counts vdda, vref and vcm, is met.
+netlist gives 3.07 uW, drawn by the clock tree and the flip-flops' clock pins
+alone, so about two thirds of the logic's power does not depend on the
+activity. The whole macro therefore draws 4.3 to 6.5 uW over the corners,
+which exceeds the 2 uW of the specification's summary, although the row,
+which counts vdda, vref and vcm, is met.
 
 7 Capacitor array
 -----------------
