@@ -72,13 +72,14 @@ save v(inp) v(inn) v(cmp) v(vdda)
 * Offset by bisection
 * ------------------------------------------------------------------------------
 
-* A window of 40 mV each side and 10 steps give 78 uV on the source. The step
+* The window spans the top plate's whole range of 0 to 1.2 V, so that a gross
+* offset is still measured, and 14 steps give 73 uV on the source. The step
 * limit of 5 ns moved the result by less than 50 uV against 1 ns (tt). The
 * offset is read as the top plate against inn just before the decision, because
 * inp sits 0.6 mV below its source there at ff_hot.
-let low   = -0.04
-let high  = 0.04
-let steps = 10
+let low   = -0.6
+let high  = 0.6
+let steps = 14
 let step  = 0
 let upper = 0
 let lower = 0
@@ -108,7 +109,7 @@ if high - low > 0.1m
   echo "comparator: bisection did not close"
   quit 1
 end
-if abs(low + high) > 0.078
+if abs(low + high) > 1.198
   echo "comparator: offset at the edge of the window"
   quit 1
 end
