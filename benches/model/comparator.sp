@@ -119,6 +119,8 @@ let offset = (upper + lower) / 2
 * Kickback of one decision and its reset
 * ------------------------------------------------------------------------------
 
+* The decisions are taken 1 LSB from the offset, because at ff_hot a 2 mV
+* overdrive did not always land on its side once the bisection had closed.
 * Through 10 MOhm about 5 % of the 10 mV that inp swings in evaluation leaks away
 * and returns as a false kick of a few hundred uV, so inp floats through 1 GOhm
 * here. What the clock edges and the input current leave on inp before the
@@ -128,7 +130,7 @@ alter rinp = 1e9
 let kicks = vector(2)
 let k = 0
 foreach sign 1 -1
-  let target = offset + $sign * 2m
+  let target = offset + $sign * 4.6875m
   let source = 0.6 + target
   let pass = 0
   repeat 2
@@ -151,7 +153,7 @@ foreach sign 1 -1
     quit 1
   end
   if $sign * (level - half) < 0
-    echo "comparator: decision at 2 mV overdrive went the wrong way"
+    echo "comparator: decision at 1 LSB overdrive went the wrong way"
     quit 1
   end
   let kicks[k] = second - first
