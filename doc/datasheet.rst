@@ -1,5 +1,5 @@
-shearcap datasheet (draft)
-==========================
+shearcap datasheet
+==================
 
 1 Description
 -------------
@@ -129,7 +129,7 @@ because it must not depend on a running clock, so a reset in the middle of a
 conversion still pulls the top plate to about vcm - vin for the top-plate
 switch's time constant. No bench covers that case.
 
-Figure 2 shows the release from power-down at tt with vin at the centre of
+Figure 1 shows the release from power-down at tt with vin at the centre of
 code 243, from the wakeup bench. Sampling starts 1.0014 us after pd falls,
 within the 2 us limit, and the first valid carries code 243, the code of a
 steady conversion. As the top-plate switch closes at the start of sampling,
@@ -140,7 +140,7 @@ vcm - vin + VREF/2.
 
 .. figure:: figures/wakeup.png
 
-   Figure 2. Wake-up at tt (``signoff sim signoff/shearcap.toml wakeup
+   Figure 1. Wake-up at tt (``signoff sim signoff/shearcap.toml wakeup
    --corner tt`` on commit f43ccab, plotted by tools/plots.py)
 
 4 Blocks
@@ -314,12 +314,12 @@ with the corner, and it is nearly 60 % of the analog energy at tt. The vcm
 source takes back 0.072 pC per conversion more than it delivers, so its share
 is negative. The totals of vdda, vref and vcm equal the convert bench's
 power_uw of run CI-2 at all three corners. The kit buffers give 0.151 uW at
-ff_hot against the convert bench's 0.154 uW in that run. Figure 3 shows the
+ff_hot against the convert bench's 0.154 uW in that run. Figure 2 shows the
 split on a logarithmic scale.
 
 .. figure:: figures/energy_split.png
 
-   Figure 3. Energy per conversion by block (``signoff sim
+   Figure 2. Energy per conversion by block (``signoff sim
    benches/plots.toml energy`` at tt on commit 799c04d and at ss_cold and
    ff_hot on commit b60ed0e, the flow bench for the logic, plotted by
    tools/plots.py)
@@ -346,12 +346,12 @@ necks and joins one spine in a 1.5 um gap at the middle column, which leaves
 the array at the top. Each unit drops a met2 stub to its bit's met1 track in
 the 1.74 um channel under its row. The tracks stop short of the spine and run
 out under the dummy ring to met2 trunks at both sides, which a met1 bus joins
-below the array. A p-tap guard ring on vss ties the substrate. Figure 1 shows
+below the array. A p-tap guard ring on vss ties the substrate. Figure 3 shows
 the layout.
 
 .. figure:: figures/sar_array_layout.png
 
-   Figure 1. sar_array (plotted from the GDS by layout/plot_array.py)
+   Figure 3. sar_array (plotted from the GDS by layout/plot_array.py)
 
 Table 6 gives the array's capacitances from the cts bench on the flat
 extraction (``signoff sim signoff/shearcap.toml cts --corner tt`` of
@@ -581,8 +581,8 @@ bound it.
      - -0.49 LSB
      - 0.685 uW
 
-Four samples give no yield. The linearity and SNDR rows over 200 draws are for
-the model, which is not built yet.
+Four samples give no yield. The linearity and SNDR over 200 draws come from the
+model of Section 10.
 
 9 Corners and crossings
 -----------------------
@@ -685,3 +685,340 @@ resistor or capacitor, and the extraction of the metal array does not follow
 the kit's capacitor corner, so ss_fastpass gives exactly the figures of
 ss_cold and the cts bench gives the same 1085.1 fF at every crossing. The
 passive crossings therefore test nothing beyond the transistor corners.
+
+10 Error model
+--------------
+
+Linearity and SNDR over mismatch are judged on a model of the converter's
+errors and noise (shearcap/model.py), since 200 draws of long records are far
+beyond a transistor run. The model decides bit by bit as the logic does. With
+the bottom plates sampled at vin and trial code D on b0 to b7, the top plate
+is
+
+    top = VCM + (VREF * sum(C_i D_i) - vin * sum(C_i)) / C_T + e
+
+where C_T holds the switched plates, the array's own top-plate capacitance and
+the comparator input, and e gathers the injection of the opening switches,
+kT/C, the leakage droop up to each decision, the kickback of earlier
+decisions and the residue of the last step. The comparator clears the trial
+bit when top lies above VCM by more than its offset and its noise.
+
+The model bench simulates its blocks at the corner (benches/model/*.sp,
+through the corner's models and the flat extraction that the other benches
+simulate) and then draws 200 instances with seeds 1 to 200. Each unit is
+drawn on its own with a sigma of 1 %, so a plate of n units varies by 1 %
+times the root of n. Each draw gives DNL and INL from the code density of a
+ramp of 128 inputs an LSB, overdriven by 8 LSB at both ends, and the SNDR of a
+-1 dBFS coherent sine of 127 periods in 4096 samples, both with noise. A draw
+counts toward the yield when its DNL and INL both stay within 0.5 LSB (INL at
+each code's lower transition, end-point fitted). Table 12 gives each term at
+each corner from run CI-3, the clean-clone ``.ci/run`` of 2026-12-24 on commit
+c54e447. The block runs took 17 to 18 CPU seconds a corner.
+
+.. list-table:: Table 12. Terms of the model (run CI-3)
+   :header-rows: 1
+
+   * - Term
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Unit mismatch, sigma per unit
+     - the specification's assumption
+     - 1 %
+     - 1 %
+     - 1 %
+   * - Routing to the top plate beyond the units, b7 / b6 / b5
+     - flat extraction (nominal, no corner)
+     - 4.01 / 2.13 / 1.08 fF
+     - same
+     - same
+   * - Array top plate to vss
+     - flat extraction
+     - 4.66 fF
+     - same
+     - same
+   * - Comparator input in reset
+     - comparator run, AC at 1 MHz
+     - 5.46 fF
+     - 5.85 fF
+     - 5.15 fF
+   * - Attenuation sum(C_i) / C_T
+     - from the three above
+     - 0.9908
+     - 0.9904
+     - 0.9910
+   * - kT/C of the top-plate switch, input-referred rms
+     - sqrt(kT / C_T) at the corner's temperature
+     - 62 uV
+     - 57 uV
+     - 68 uV
+   * - Comparator offset, nominal matching
+     - comparator run, bisection in one run
+     - -0.48 mV
+     - -0.26 mV
+     - -0.32 mV
+   * - Comparator noise per decision, rms (estimate)
+     - .noise density at 10 MHz over 1 / (2 T_int), T_int 14.4, 25.7 and 10.3 ns
+     - 244 uV
+     - 202 uV
+     - 287 uV
+   * - Leakage into the top plate at 0.6 V
+     - leakage run, transient, gmin 1e-16
+     - -0.0007 pA
+     - -0.00006 pA
+     - -0.285 pA
+   * - Injection of the opening switches at vin 0.06 / 0.6 / 1.14 V
+     - sample run, charge balance
+     - -0.42 / -0.26 / -0.08 mV
+     - -0.35 / -0.18 / +0.02 mV
+     - -0.49 / -0.35 / -0.16 mV
+   * - Residue of the bit-7 step at its decision
+     - sample run, 500 ns after the driver edge
+     - below 1e-7
+     - below 1e-7
+     - below 2e-7
+   * - Kickback left by a decision high / low
+     - comparator run, inp through 1 GOhm
+     - +11 / +13 uV
+     - +11 / +12 uV
+     - -11 / -10 uV
+
+The comparator noise is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The comparator is held
+where its integration is partly done, with its drains and latch outputs held,
+and the input pair's noise is referred to inp by .noise. The residue of the
+bit-7 step lies below what the run resolves, so the model carries it as read.
+The model does not draw the comparator's random offset, which shifts every
+transition alike and is held by the offset row.
+
+11 Linearity, noise and agreement
+---------------------------------
+
+Table 13 gives the model's figures over the 200 draws at each corner in run
+CI-3, with the nominal array (no mismatch, no noise) beside them. The one
+draw of 200 that misses is seed 161 at every corner, with a DNL of -0.62 LSB
+at tt and ss_cold and -0.55 LSB at ff_hot.
+
+.. list-table:: Table 13. Model over 200 draws (run CI-3)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Draws with DNL and INL within 0.5 LSB
+     - 99.5 %
+     - 99.5 %
+     - 99.5 %
+     - at least 95 %
+   * - Median SNDR, -1 dBFS
+     - 48.42 dB
+     - 48.44 dB
+     - 48.35 dB
+     - at least 46 dB
+   * - Lowest SNDR of a draw
+     - 47.78 dB
+     - 47.76 dB
+     - 47.71 dB
+     -
+   * - Worst DNL of a draw
+     - -0.62 LSB
+     - -0.62 LSB
+     - -0.55 LSB
+     -
+   * - Worst INL of a draw
+     - -0.38 LSB
+     - -0.38 LSB
+     - -0.38 LSB
+     -
+   * - DNL and INL of the nominal array
+     - -0.11 / -0.13 LSB
+     - -0.11 / -0.13 LSB
+     - -0.09 / -0.12 LSB
+     -
+
+The agreement bench runs the convert deck on transistors with the extracted
+array and then the model at nominal matching without noise on the same eight
+inputs, in one run at each corner. Table 14 gives both in run CI-3. The model
+and the transistors gave the same code on every input at every corner, and
+every code equalled floor(vin/LSB).
+
+.. list-table:: Table 14. Codes of the transistors and of the model (run CI-3, every corner alike)
+   :header-rows: 1
+
+   * - vin (mV)
+     - 62.81
+     - 298.83
+     - 469.22
+     - 598.83
+     - 601.17
+     - 799.69
+     - 901.17
+     - 1138.59
+   * - Transistors, tt, ss_cold and ff_hot
+     - 13
+     - 63
+     - 100
+     - 127
+     - 128
+     - 170
+     - 192
+     - 242
+   * - Model, tt, ss_cold and ff_hot
+     - 13
+     - 63
+     - 100
+     - 127
+     - 128
+     - 170
+     - 192
+     - 242
+
+The model's worst corner is ff_hot, by its lowest median SNDR. Figure 4 shows
+the transfer curve there, Figure 5 the DNL and INL over the draws and Figure 6
+the spectrum of the median draw. They were drawn by ``make plots`` from runs of
+the model and agreement benches on commit c54e447, each named in its figure.
+
+.. figure:: figures/model_transfer.png
+
+   Figure 4. Transfer curve at ff_hot, transistor codes on the extracted array
+   over the model's curve
+
+.. figure:: figures/model_linearity.png
+
+   Figure 5. DNL and INL over the 200 draws at ff_hot
+
+.. figure:: figures/model_spectrum.png
+
+   Figure 6. Spectrum of the median draw at ff_hot, -1 dBFS
+
+12 Specification summary
+------------------------
+
+Table 15 gives every row of the specification at every corner that it is
+judged at, with its margin and the netlist, from run CI-3. signoff labels a
+run "schematic" by its undrawn blocks, and in every such run below the array
+is Magic's flat extraction. Rows marked "configured" come from the logic, the
+flow and the cts bench. Both configurations were run whole: signoff/shearcap.toml
+ended SIGNOFF PASS with 16 of 16 rows met and its three planted faults caught
+(the logic bench's, the power-down header's and the comparator pair's, the
+last by spec:sndr at 21.1 dB at ff_hot), and signoff/sar_array.toml ended
+SIGNOFF OPEN with only signoff's own LVS open and ``make lvs`` standing in.
+
+.. list-table:: Table 15. Rows of the specification (run CI-3)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin
+     - Netlist
+   * - convert_tt
+     - at most 1 LSB
+     - 0
+     -
+     -
+     - 1 LSB
+     - transistors, extracted array
+   * - convert
+     - at most 1 LSB
+     - 0
+     - 0
+     - 0
+     - 1 LSB
+     - transistors, extracted array
+   * - power
+     - at most 2 uW
+     - 0.689
+     -
+     -
+     - 1.31 uW
+     - transistors, extracted array
+   * - power_stretch
+     - at most 1 uW (stretch)
+     - 0.689
+     -
+     -
+     - 0.31 uW
+     - transistors, extracted array
+   * - powerdown
+     - at most 250 nA
+     -
+     -
+     - 1.26
+     - 248.7 nA
+     - transistors, extracted array
+   * - wakeup_time
+     - at most 2 us
+     - 1.0014
+     - 1.0017
+     - 1.0013
+     - 0.998 us
+     - transistors, extracted array
+   * - wakeup_error
+     - at most 1 LSB
+     - 0
+     - 0
+     - 0
+     - 1 LSB
+     - transistors, extracted array
+   * - offset
+     - within 65 mV, mean and 3 sigma of 20 samples
+     - -30.8 to 21.0
+     -
+     -
+     - 34.2 mV
+     - transistors, extracted array
+   * - cts
+     - at most 2 %
+     - 0.43
+     -
+     -
+     - 1.57 %
+     - extracted array
+   * - linearity
+     - at least 95 %
+     - 99.5
+     - 99.5
+     - 99.5
+     - 4.5 %
+     - model on the extracted array
+   * - sndr
+     - at least 46 dB
+     - 48.42
+     - 48.44
+     - 48.35
+     - 2.35 dB
+     - model on the extracted array
+   * - agreement
+     - at most 1 LSB
+     - 0
+     - 0
+     - 0
+     - 1 LSB
+     - model and transistors, extracted array
+   * - logic, logic_reset
+     - 0
+     - 0, 0
+     -
+     -
+     - 0
+     - RTL
+   * - route
+     - 0
+     - 0
+     -
+     -
+     - 0
+     - routed logic
+   * - slack_slow, slack_fast
+     - at least 0 ns
+     - 2.50, 0.172
+     -
+     -
+     - 0.172 ns
+     - routed logic, the flow's own Liberty corners

@@ -192,3 +192,41 @@ re-run as one-device operating points on 2026-12-24.
 6.4 netgen's exit status
    ``netgen -batch lvs`` returned 0 on a mismatch. ``make lvs`` reads the
    final result from netgen's report instead.
+
+7 Error model
+-------------
+
+7.1 Kickback read through a 10 MOhm hold
+   The offset bench holds inp through 10 MOhm, which lets about 5 % of the
+   10 mV that inp swings in evaluation leak away, and it read 0.3 to 0.9 mV
+   on the plate per cycle (tt, 20 samples). That figure was taken for
+   kickback memory. The model's comparator run holds inp through 1 GOhm and
+   corrects the source by the first run's miss, and it reads 10 to 12 uV a
+   decision at every corner. The offset bench still reads through 10 MOhm,
+   so its hold figure keeps the artefact.
+
+7.2 Kickback decision on the wrong side at ff_hot
+   With the bisection window widened to the top plate's whole range, the
+   offset at ff_hot closed at -0.32 mV against +1.80 mV with a 40 mV window,
+   and a decision 2 mV above it came out low. Near the offset at ff_hot the
+   decision is not monotonic within about 2 mV. The kickback decisions are
+   now taken 1 LSB from the offset, as the offset bench already times its
+   decision. The convert inputs lie at least a quarter LSB from a transition
+   and gave exact codes at ff_hot.
+
+7.3 Comparator faults that the noise estimate did not see
+   A comparator with both input devices at minimum size, or with its tail
+   bias at L = 0.4 um in place of 4 um, moved the model's median SNDR at
+   ff_hot from 48.1 dB to 47.7 and 47.9 dB only (trial runs with an earlier
+   version of the noise deck), because the estimate scales with the root of
+   the integration bandwidth and the pair's density changes little. The planted circuit fault is
+   therefore one side of the pair at minimum width, which gives a 150 mV
+   offset at tt, a clipped sine (24.9 dB) and no draw within 0.5 LSB.
+
+7.4 A gross offset stopped the model
+   With one input device of the pair at standard Vt the offset exceeded
+   0.5 V, and the model's ramp then never reached code 0, so the
+   code-density measurement refused the record and the bench stopped. A
+   draw whose ramp misses an end code now counts as one with missing codes
+   (DNL of -1), and the offset bisection spans the top plate's whole range
+   of 0 to 1.2 V. An offset beyond that range still stops the run.

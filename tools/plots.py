@@ -106,6 +106,12 @@ def save(figure, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
+
+    # A 64-colour palette keeps a figure of many thin lines small
+    from PIL import Image
+
+    with Image.open(path) as image:
+        image.convert("RGB").quantize(colors=64).save(path, optimize=True)
     size = path.stat().st_size
     print(f"wrote {path} ({size / 1024:.0f} kB)", file=sys.stderr)
     if size > 80 * 1024:
@@ -328,7 +334,12 @@ def linearity_plot(model, model_path, corner, out):
     for axis, name in zip(axes, ("dnl", "inl")):
         curve = floats(median[name])
         codes = np.arange(len(curve))
-        if all(name in draw for draw in draws):
+        envelope = model.get("envelope", {})
+        if f"{name}_low" in envelope and f"{name}_high" in envelope:
+            # Lines, not a filled band, to keep the PNG small
+            axis.plot(codes, floats(envelope[f"{name}_low"]), lw=0.5, color="0.55", label=f"envelope of {len(draws)} draws, code by code")
+            axis.plot(codes, floats(envelope[f"{name}_high"]), lw=0.5, color="0.55")
+        elif all(name in draw for draw in draws):
             stack = np.array([floats(draw[name]) for draw in draws])
             axis.fill_between(codes, np.nanmin(stack, axis=0), np.nanmax(stack, axis=0), color="tab:blue",
                               alpha=0.25, lw=0, label=f"envelope of {len(draws)} draws")
@@ -362,7 +373,7 @@ def spectrum_plot(model, model_path, corner, out):
     figure, axis = plt.subplots(figsize=(8, 4.2))
     axis.plot(frequency, spectrum, lw=0.6, color="tab:blue")
     axis.set_xlabel("frequency (kHz)", fontsize=8)
-    axis.set_ylabel("dBFS", fontsize=8)
+    axis.set_ylabel("dB relative to the tone", fontsize=8)
     axis.set_xlim(0, RATE / 2e3)
     axis.tick_params(labelsize=7)
     axis.text(0.98, 0.95, f"SNDR {median['sndr_db']:.1f} dB\n{median['cycles']} cycles in {length} samples",

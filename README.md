@@ -32,12 +32,15 @@ Table 1. Views.
 | Logic RTL and its co-simulation wrapper | rtl/sar_logic.sv, rtl/sar_cosim.sv | |
 | Routed logic | results/sky130hd/sar_logic/base/ under the flow bench's folder | flow/run_flow.sh (stock sky130hd flow) |
 | Layout picture | doc/figures/sar_array_layout.png | layout/plot_array.py (`make figure`) |
+| Error model, its block runs and the model and agreement benches | shearcap/model.py, shearcap/blocks.py, benches/model/*.sp, shearcap/bench.py | |
+| Measurement code (codes, DNL and INL by code density, SNDR) | shearcap/codes.py, shearcap/measure.py | |
+| Datasheet and its curves | doc/datasheet.rst, doc/figures/*.png | tools/plots.py (`make plots`), layout/plot_array.py |
 
 ![sar_array layout](doc/figures/sar_array_layout.png)
 
 ## Key parameters
 
-Table 2 gives the main figures over the specification's corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), with the extracted array. Unless a line names another run, each comes from run CI-2, the clean-clone `.ci/run` of 2026-12-24 on commit fc7da0a with an empty HOME. The crossings and mismatch runs are given in the datasheet.
+Table 2 gives the main figures over the specification's corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), with the extracted array. Unless a line names another run, each comes from run CI-3, the clean-clone `.ci/run` of 2026-12-24 on commit c54e447 with an empty HOME. The crossings and mismatch runs are given in the datasheet.
 
 Table 2. Key parameters.
 
@@ -61,14 +64,17 @@ Table 2. Key parameters.
 | Array's switched capacitance | | 1085.1 | | fF |
 | Top plate to substrate, share of the array | | 0.43 | | % |
 | Array area, guard ring included | | 6267 | | um2 |
+| Model draws with DNL and INL within 0.5 LSB, of 200 (each corner) | 99.5 | 99.5 | 99.5 | % |
+| Model median SNDR of a -1 dBFS sine (ff_hot, ss_cold) | 48.35 | 48.42 | 48.44 | dB |
+| Comparator noise per decision, estimate from .noise (ss_cold, tt, ff_hot) | 202 | 244 | 287 | uV rms |
 
 ## Results
 
-Table 3 gives the figures of the specification's rows in run CI-2. Both configurations ended SIGNOFF OPEN: signoff/shearcap.toml with 13 of 16 rows met and both planted circuit and logic faults caught, and signoff/sar_array.toml with drc, pex, its cts row and the planted layout fault passed and only signoff's own LVS open (see Tools below). The full tables of that run are build/signoff/shearcap/spec/table.md and build/signoff/sar_array/spec/table.md.
+Table 3 gives the figures of the specification's rows in run CI-3. signoff/shearcap.toml ended SIGNOFF PASS with 16 of 16 rows met and its three planted faults caught (the logic bench's, the power-down header's, and the comparator pair's by spec:sndr at 21.1 dB at ff_hot), and signoff/sar_array.toml ended SIGNOFF OPEN with drc, pex, its cts row and the planted layout fault passed and only signoff's own LVS open (see Tools below). The full tables of that run are build/signoff/shearcap/spec/table.md and build/signoff/sar_array/spec/table.md.
 
 Every convert and cts figure below was simulated on Magic's flat extraction of the drawn array. values.csv labels the convert, power, powerdown, wakeup and offset rows "schematic", because signoff names a run by its undrawn blocks (its note says that the switch, drivers, comparator and power-down block were "simulated from the SPICE netlist, with no layout extracted"). The array in those runs is the extraction, whose netlist in the run folder begins "sar_array, extracted by Magic". The cts row is labelled "configured".
 
-Table 3. Figures of the specification's rows (run CI-2, extracted array).
+Table 3. Figures of the specification's rows (run CI-3, extracted array).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -81,9 +87,9 @@ Table 3. Figures of the specification's rows (run CI-2, extracted array).
 | wakeup_error: first conversion after wake-up against a steady one | at most 1 LSB | 0 | 0 | 0 | met |
 | offset: comparator offset, mean and 3 sigma of 20 mismatch samples | within +-65 mV | -30.8 to 21.0 | | | met |
 | cts: top plate to all but the switched bottom plates | at most 2 % | 0.43 | | | met on the extracted array |
-| linearity: draws of 200 with DNL and INL within 0.5 LSB (model) | at least 95 % | | | | not measured: no model yet |
-| sndr: median SNDR of a -1 dBFS sine (model) | at least 46 dB | | | | not measured: no model yet |
-| agreement: model codes against the transistors | at most 1 LSB | | | | not measured: no agreement bench yet |
+| linearity: draws of 200 with DNL and INL within 0.5 LSB (model) | at least 95 % | 99.5 | 99.5 | 99.5 | met, model on the extracted array |
+| sndr: median SNDR of a -1 dBFS sine (model) | at least 46 dB | 48.42 | 48.44 | 48.35 | met, model on the extracted array |
+| agreement: model codes against the transistors | at most 1 LSB | 0 | 0 | 0 | met on the extracted array |
 | logic: failed checks of the logic bench | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | met |
 | route: routing violations of the logic | 0 | 0 | | | met |
@@ -103,7 +109,7 @@ make install all
 make test
 ```
 
-`.ci/run` does the same on a clean clone and then prints signoff/pending. Longer runs are make targets outside CI, whose results are recorded in the datasheet: `make blocks` (settling benches at ss_cold, power-down entry at ff_hot), `make crossings` (each block's shortest bench at the corner crossings), `make mismatch` (the convert bench at tt with four fixed seeds) and `make figure` (the layout picture).
+`.ci/run` does the same on a clean clone and then prints signoff/pending. Longer runs are make targets outside CI, whose results are recorded in the datasheet: `make blocks` (settling benches at ss_cold, power-down entry at ff_hot), `make crossings` (each block's shortest bench at the corner crossings), `make mismatch` (the convert bench at tt with four fixed seeds) `make figure` (the layout picture) and `make plots` (the energy split, the wake-up sequence, and the transfer curve, DNL and INL and spectrum of the model at its worst corner).
 
 ## Tools
 
@@ -118,13 +124,13 @@ The project needs the tools below on PATH. `.ci/run` fails at once when one is m
 | Netgen | the array's LVS with sar_unit held as a black box |
 | KLayout | the kit's DRC deck, run by signoff |
 | OpenROAD flow scripts and OpenSTA | the logic through the stock sky130hd flow, its slack at the slow and fast corners, and its power at 1 MHz |
-| Python 3.11 with numpy, gdstk, pytest and matplotlib | the unit's and the array's drawing, the array netlist, the measurement code and its tests, the layout picture |
+| Python 3.11 with numpy, gdstk, pytest and matplotlib | the unit's and the array's drawing, the array netlist, the error model, the measurement code and its tests, the datasheet's figures |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. signoff's own LVS flattens the array into the unit's ideal capacitors and refuses them, so its lvs item of sar_array stays open with a 'tool:' reason, and `make lvs` (Magic's hierarchical extraction and netgen, sar_unit a black box on both sides) stands in and runs in CI.
 
 ## Run time
 
-In run CI-2 on this 8-core machine, `.ci/run` took 335 s of wall time, of which `signoff run signoff/shearcap.toml` reported 296 s for the specification rows and 22 s for the planted faults. The user CPU time of that run was not recorded.
+In run CI-3 on this 8-core machine, `.ci/run` took 553 s of wall time, of which `signoff run signoff/shearcap.toml` reported 476 s for the specification rows and 56 s for the planted faults. The agreement bench repeats the convert deck's transient at each corner, and the model's block runs took 17 to 18 CPU seconds a corner. The user CPU time of that run was not recorded.
 
 The convert bench simulates 92.2 us, one warm-up conversion and eight measured ones (9.22 conversion periods). On the extracted array ngspice timed its transient at 204.3 s of CPU at tt, 206.4 s at ss_cold and 195.4 s at ff_hot (`rusage trantime` in the run log), so one conversion at transistor level with the logic co-simulated costs about 22 CPU seconds (204.3 s / 9.22 = 22.2 s at tt), against 17 s on the schematic array with estimated wire loads.
 
