@@ -898,10 +898,10 @@ the model and agreement benches on commit c54e447, each named in its figure.
 ------------------------
 
 Table 15 gives every row of the specification at every corner that it is
-judged at, with its margin and the netlist, from run CI-3. signoff labels a
-run "schematic" by its undrawn blocks, and in every such run below the array
-is Magic's flat extraction. Rows marked "configured" come from the logic, the
-flow and the cts bench. Both configurations were run whole: signoff/shearcap.toml
+judged at, with its margin and the netlist, from run CI-3. signoff's
+values.csv labels a run "schematic" by its undrawn blocks, and in every such
+run below the array is Magic's flat extraction. It labels the rows of the
+logic, the flow and the cts bench "configured". Both configurations were run whole: signoff/shearcap.toml
 ended SIGNOFF PASS with 16 of 16 rows met and its three planted faults caught
 (the logic bench's, the power-down header's and the comparator pair's, the
 last by spec:sndr at 21.1 dB at ff_hot), and signoff/sar_array.toml ended
