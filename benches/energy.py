@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from shearcap.blocks import SPICEINIT  # noqa: E402
 from shearcap.post import CONVERT_SIGNALS, INNER, convert_figures  # noqa: E402
 from shearcap.waveform import WaveformError, read_table  # noqa: E402
 
@@ -39,8 +40,6 @@ METERS = [
 
 # Frame sources, whose currents ngspice gives as flowing into the source
 SOURCES = {"vdda": "vdda", "vddd": "vddd", "vrefs": "vref", "vcms": "vcm", "vins": "vin"}
-
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
 class BenchError(RuntimeError):
@@ -241,7 +240,7 @@ def main():
     try:
         if not LOGIC.is_file():
             raise BenchError(f"{LOGIC} does not exist (make rtl)")
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "energy.sp").write_text(deck(header, netlist))
         with open(folder / "energy.log", "w") as log:
             run = subprocess.run(["ngspice", "-b", "energy.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

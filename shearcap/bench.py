@@ -12,13 +12,13 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .blocks import SPICEINIT, run_blocks
 from .codes import complete, conversions, ideal_code
 from .post import CONVERT_SIGNALS, INNER
 from .waveform import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT_NETLIST = ROOT / "cells" / "sar_unit.spice"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 class BenchError(RuntimeError):
@@ -34,8 +34,6 @@ def environment():
 
 
 def model_corner(env, folder):
-    from .blocks import run_blocks
-
     blocks = run_blocks(Path(folder) / "blocks", env["header"], env["netlist"])
     return model.corner_from_blocks(env["corner"], env["temp"], blocks), blocks
 
@@ -55,6 +53,7 @@ def model_bench(env):
     noise = model.noise_budget(array, corner)
     worst_dnl = largest(draw.linearity.worst_dnl for draw in draws)
     worst_inl = largest(draw.linearity.worst_inl for draw in draws)
+    nominal = nominal_linearity(array, corner)
 
     figures = {
         "yield_pct": yield_pct,
@@ -62,8 +61,8 @@ def model_bench(env):
         "sndr_lowest_db": ordered[0].sndr_db,
         "worst_dnl_lsb": worst_dnl,
         "worst_inl_lsb": worst_inl,
-        "nominal_dnl_lsb": nominal_linearity(array, corner).worst_dnl,
-        "nominal_inl_lsb": nominal_linearity(array, corner).worst_inl,
+        "nominal_dnl_lsb": nominal.worst_dnl,
+        "nominal_inl_lsb": nominal.worst_inl,
         "attenuation": model.attenuation(array.plates, array, corner),
         "ktc_noise_uv": noise["ktc"] * 1e6,
         "comparator_noise_estimate_uv": noise["comparator"] * 1e6,

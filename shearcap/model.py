@@ -132,14 +132,11 @@ def ktc_noise(total, temp):
 
 
 def leakage_current(corner, top):
-    """Current into the floating top plate at its voltage, interpolated between 0.5 and 0.7 V."""
-    volts = (0.5, 0.6, 0.7)
-    low = np.interp(top, volts, corner.leakage, left=np.nan, right=np.nan)
-    slope_low = (corner.leakage[1] - corner.leakage[0]) / 0.1
-    slope_high = (corner.leakage[2] - corner.leakage[1]) / 0.1
-    below = corner.leakage[0] + slope_low * (top - 0.5)
-    above = corner.leakage[2] + slope_high * (top - 0.7)
-    return np.where(top < 0.5, below, np.where(top > 0.7, above, low))
+    """Current into the floating top plate at its voltage, piecewise linear through 0.5, 0.6 and 0.7 V."""
+    low, middle, high = corner.leakage
+    below = low + (middle - low) / 0.1 * (top - 0.5)
+    above = middle + (high - middle) / 0.1 * (top - 0.6)
+    return np.where(top < 0.6, below, above)
 
 
 def injection(corner, vin):
