@@ -230,3 +230,11 @@ re-run as one-device operating points on 2026-12-24.
    draw whose ramp misses an end code now counts as one with missing codes
    (DNL of -1), and the offset bisection spans the top plate's whole range
    of 0 to 1.2 V. An offset beyond that range still stops the run.
+
+7.5 Leakage read as gmin
+   The first leakage runs gave a few pA into the top plate at every corner,
+   which was ngspice's default gmin of 1e-12 S across each junction (about
+   0.5 pA each at 0.6 V) and, after a ramp of the probe source, the plates'
+   capacitive current still flowing 2 us later. The leakage deck sets gmin
+   to 1e-16 and starts each level from its own operating point. It then
+   reads -0.0007 pA at tt and -0.285 pA at ff_hot.
