@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from shearcap.bench import COSIM_FAILURES, local_logic  # noqa: E402
 from shearcap.blocks import SPICEINIT  # noqa: E402
 from shearcap.post import CONVERT_SIGNALS, INNER, convert_figures  # noqa: E402
 from shearcap.waveform import WaveformError, read_table  # noqa: E402
@@ -22,7 +23,6 @@ from shearcap.waveform import WaveformError, read_table  # noqa: E402
 TOP      = ROOT / "cells/sar_adc.spice"
 FRAME    = ROOT / "benches/sar_frame.spice"
 STIMULUS = ROOT / "benches/convert.sp"
-LOGIC    = ROOT / "build/rtl/sar_logic.vvp"
 
 # The window of the convert bench's power row, eight conversions of 10 us
 START, STOP = 11.5e-6, 91.5e-6
@@ -66,7 +66,7 @@ def logical_lines(text):
     return lines
 
 
-def metered_top(text):
+def metered_top(text, logic_path):
     """The sar_adc subcircuit with a 0 V source in series with each block's supply pin."""
     lines = logical_lines(text)
     opens = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt sar_adc ")]
@@ -91,7 +91,7 @@ def metered_top(text):
     logic = [index for index, line in enumerate(body) if "$ROOT/build/rtl/sar_logic.vvp" in line]
     if len(logic) != 1:
         raise BenchError("sar_adc does not name $ROOT/build/rtl/sar_logic.vvp exactly once")
-    body[logic[0]] = body[logic[0]].replace("$ROOT/build/rtl/sar_logic.vvp", str(LOGIC))
+    body[logic[0]] = body[logic[0]].replace("$ROOT/build/rtl/sar_logic.vvp", logic_path)
 
     return body[:-1] + ["* meters"] + meters + body[-1:]
 
@@ -104,7 +104,7 @@ def stimulus(text):
     return found
 
 
-def deck(header, netlist):
+def deck(header, netlist, logic_path):
     meters = [meter for _, _, meter in METERS]
     saved = " ".join(["vins", "vin", "vref", "vcm", "clk", "valid", *(f"data{bit}" for bit in range(8)),
                       "xadc.top", "xadc.tsw", "xadc.cen", "xadc.smp",
@@ -129,7 +129,7 @@ def deck(header, netlist):
         f".include {header}",
         f".include {netlist}",
         "",
-        *metered_top(TOP.read_text()),
+        *metered_top(TOP.read_text(), logic_path),
         "",
         f".include {FRAME}",
         "",
@@ -238,16 +238,14 @@ def main():
         return 1
 
     try:
-        if not LOGIC.is_file():
-            raise BenchError(f"{LOGIC} does not exist (make rtl)")
         (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "energy.sp").write_text(deck(header, netlist))
+        (folder / "energy.sp").write_text(deck(header, netlist, local_logic(folder)))
         with open(folder / "energy.log", "w") as log:
             run = subprocess.run(["ngspice", "-b", "energy.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         text = (folder / "energy.log").read_text(errors="replace")
         if run.returncode:
             raise BenchError(f"ngspice exited with {run.returncode}, see {folder / 'energy.log'}")
-        errors = [line for line in text.splitlines() if re.search(r"\berror\b|failed", line, re.IGNORECASE)]
+        errors = [line for line in text.splitlines() if re.search(rf"\berror\b|failed|{COSIM_FAILURES}", line, re.IGNORECASE)]
         if errors:
             raise BenchError(f"ngspice reported: {errors[0].strip()}")
 
@@ -255,7 +253,7 @@ def main():
         table = read_table(folder / "energy.txt", CONVERT_SIGNALS, INNER)
         result |= {f"convert_{name}": value for name, value in convert_figures(table, vdd / 2).items()
                    if name in ("error_lsb",) or name.startswith("code")}
-    except (BenchError, WaveformError, OSError) as error:
+    except (RuntimeError, WaveformError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

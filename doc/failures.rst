@@ -238,3 +238,13 @@ re-run as one-device operating points on 2026-12-24.
    capacitive current still flowing 2 us later. The leakage deck sets gmin
    to 1e-16 and starts each level from its own operating point. It then
    reads -0.0007 pA at tt and -0.285 pA at ff_hot.
+
+7.6 The logic did not open from a folder with capitals
+   The agreement bench named the compiled logic in d_cosim by its absolute
+   path. ngspice lowers the case of the netlist, so from a clone under a
+   mktemp folder (/tmp/tmp.YqpqMS3Hp3) the path did not open, the logic's
+   outputs stayed low and the run gave no conversion at tt and ff_hot and
+   hung at ss_cold. Clones under lower-case folders had passed. The bench
+   (and the energy bench) now copies the logic into its run folder and names
+   it ./sar_logic.vvp, as signoff does for its own decks, and a log that says
+   the co-simulator did not open now stops the run.

@@ -5,6 +5,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +20,11 @@ from .waveform import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT_NETLIST = ROOT / "cells" / "sar_unit.spice"
+LOGIC = ROOT / "build" / "rtl" / "sar_logic.vvp"
+
+# ngspice prints these when the co-simulated logic did not start, and then
+# runs on with its outputs stuck
+COSIM_FAILURES = r"Unable to open input file|mismatched XSPICE/co-simulator"
 
 
 class BenchError(RuntimeError):
@@ -125,13 +131,24 @@ def listed(values):
 # Agreement bench
 # ------------------------------------------------------------------------------
 
+def local_logic(folder):
+    """Copy the compiled logic into the run folder and give its path for d_cosim.
+
+    ngspice lowers the case of the netlist, the file name in sim_args too, so
+    an absolute path through a folder with capitals (as mktemp makes them)
+    does not open. The copy is named by a relative lower-case path, as
+    signoff names its own.
+    """
+    if not LOGIC.is_file():
+        raise BenchError(f"{LOGIC} does not exist (make rtl)")
+    shutil.copy(LOGIC, Path(folder) / "sar_logic.vvp")
+    return "./sar_logic.vvp"
+
+
 def convert_deck(env, folder):
     """The convert bench's deck, with the corner's models and netlist and the top level included by path."""
     top = (ROOT / "cells" / "sar_adc.spice").read_text()
-    vvp = ROOT / "build" / "rtl" / "sar_logic.vvp"
-    if not vvp.is_file():
-        raise BenchError(f"{vvp} does not exist (make rtl)")
-    (folder / "sar_adc.spice").write_text(top.replace("$ROOT/build/rtl/sar_logic.vvp", str(vvp)))
+    (folder / "sar_adc.spice").write_text(top.replace("$ROOT/build/rtl/sar_logic.vvp", local_logic(folder)))
 
     deck = (ROOT / "benches" / "convert.sp").read_text()
     includes = {
@@ -152,7 +169,7 @@ def run_ngspice(folder, name, deck):
     with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*Error|simulation(s)? aborted|Transient solution failed", text, re.M | re.I):
+    if status != 0 or re.search(rf"^\s*Error|simulation(s)? aborted|Transient solution failed|{COSIM_FAILURES}", text, re.M | re.I):
         raise BenchError(f"ngspice failed on {folder / name}.sp (exit {status}), see {name}.log")
     return text
 
