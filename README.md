@@ -130,7 +130,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 ## Run time
 
-In run CI-3 on this 8-core machine, `.ci/run` took 553 s of wall time, of which `signoff run signoff/shearcap.toml` reported 476 s for the specification rows and 56 s for the planted faults. The agreement bench repeats the convert deck's transient at each corner, and the model's block runs took 17 to 18 CPU seconds a corner. The user CPU time of that run was not recorded.
+In run CI-3 on this 8-core machine, `.ci/run` took 553 s of wall time, of which `signoff run signoff/shearcap.toml` reported 476 s for the specification rows and 56 s for the planted faults. The agreement bench repeats the convert deck's transient at each corner, and the model's block runs took 17 to 18 CPU seconds a corner. Run CI-6, the same `.ci/run` on commit 6208fac in a clone under a mktemp folder, gave the same figures for every row and took 633 s. Run CI-5, on the commit before it, had failed there because the agreement bench named the compiled logic by an absolute path, which ngspice lowered in case (see the design failures). The user CPU time of that run was not recorded.
 
 The convert bench simulates 92.2 us, one warm-up conversion and eight measured ones (9.22 conversion periods). On the extracted array ngspice timed its transient at 204.3 s of CPU at tt, 206.4 s at ss_cold and 195.4 s at ff_hot (`rusage trantime` in the run log), so one conversion at transistor level with the logic co-simulated costs about 22 CPU seconds (204.3 s / 9.22 = 22.2 s at tt), against 17 s on the schematic array with estimated wire loads.
 
