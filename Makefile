@@ -6,9 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: install all gmid unit array lvs figure rtl logic blocks mismatch crossings undershoot plots test signoff clean
+.PHONY: install all gmid unit array lvs figure drawn pictures rtl logic blocks mismatch crossings undershoot plots test signoff clean
 
-all: unit array rtl
+all: unit array drawn rtl
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -40,6 +40,26 @@ lvs: array
 
 figure: array
 	$(PYTHON) layout/plot_array.py --gds $(BUILD)/layout/sar_array.gds --out doc/figures/sar_array_layout.png
+
+# ------------------------------------------------------------------------------
+# Transistor blocks
+# ------------------------------------------------------------------------------
+
+# Each block is drawn by its own Magic script from the kit's device generators,
+# in a folder of its own, since the generated device cells are named by their
+# parameters alone.
+DRAWN := sar_comparator sar_top_switch sar_input_switch sar_drivers sar_powerdown
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+drawn: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 || (tail -20 magic.log; false)
+	test -s $@
+
+pictures: drawn
+	$(PYTHON) layout/plot_blocks.py --gds $(BUILD)/layout --out doc/figures/sar_blocks_layout.png --run "commit $$(git rev-parse --short HEAD)"
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -112,6 +132,7 @@ test: all lvs
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/shearcap.toml
 	$(SIGNOFF) run signoff/sar_array.toml
+	status=0; for block in $(DRAWN); do $(SIGNOFF) run signoff/$$block.toml || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -66,7 +66,8 @@ XBd0   d0_a   0 0 vddd vddd d0   sky130_fd_sc_hd__buf_2
 
 XDRV bt b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 en park smp vref vddr 0 sar_drivers
 
-XSW vin vcm top bt b0 b1 b2 b3 b4 b5 b6 b7 smp tsw vdda 0 sar_input_switch
+XSW vin bt b0 b1 b2 b3 b4 b5 b6 b7 smp vdda 0 sar_input_switch
+XTS top vcm tsw vdda 0 sar_top_switch
 
 XARRAY top bt b0 b1 b2 b3 b4 b5 b6 b7 0 sar_array
 
@@ -87,6 +88,7 @@ let errors  = vector(6)
 let refs    = vector(2)
 let gates   = vector(2)
 let buffers = vector(2)
+let peaks   = vector(2)
 let lsb = 1.2/256
 
 let k = 0
@@ -141,6 +143,10 @@ repeat 2
     let m = m + 1
   end
 
+  * peak current from vref at the bit-7 trial, which sizes the straps
+  meas tran peak min i(vref) from=3u to=3.4u
+  let peaks[k] = -peak*1e3
+
   * one conversion, 1 us to 11 us
   meas tran qref  integ i(vref) from=1u to=11u
   meas tran qsw   integ i(vdda) from=1u to=11u
@@ -161,6 +167,7 @@ let gate_pj    = vecmax(gates)
 let buffer_pj  = vecmax(buffers)
 let c_b7_ff    = weights[0]*1e15
 let c_top_ff   = ctop*1e15
+let ref_peak_ma = vecmax(abs(peaks))
 echo "err_b7_lsb = $&err_b7_lsb"
 echo "err_b6_lsb = $&err_b6_lsb"
 echo "err_b5_lsb = $&err_b5_lsb"
@@ -169,6 +176,7 @@ echo "gate_pj = $&gate_pj"
 echo "buffer_pj = $&buffer_pj"
 echo "c_b7_ff = $&c_b7_ff"
 echo "c_top_ff = $&c_top_ff"
+echo "ref_peak_ma = $&ref_peak_ma"
 .endc
 
 .end

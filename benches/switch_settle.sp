@@ -51,7 +51,8 @@ XBlow  low_a  0 0 vddd vddd dlow sky130_fd_sc_hd__buf_2
 * Device under test and its loads
 * ------------------------------------------------------------------------------
 
-XSW vin vcm top bt b0 b1 b2 b3 b4 b5 b6 b7 smp tsw vdda 0 sar_input_switch
+XSW vin bt b0 b1 b2 b3 b4 b5 b6 b7 smp vdda 0 sar_input_switch
+XTS top vcm tsw vdda 0 sar_top_switch
 
 XDRV bt b0 b1 b2 b3 b4 b5 b6 b7 dlow dlow dlow dlow dlow dlow dlow d7 en park smp vref vddr 0 sar_drivers
 

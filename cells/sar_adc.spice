@@ -13,7 +13,8 @@
 * Analog core
 * ------------------------------------------------------------------------------
 
-xswitch  vin vcm top bt b0 b1 b2 b3 b4 b5 b6 b7 smp tsw vdda vss sar_input_switch
+xswitch  vin bt b0 b1 b2 b3 b4 b5 b6 b7 smp vdda vss sar_input_switch
+xtopsw   top vcm tsw vdda vss sar_top_switch
 xdrivers bt b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 d4 d5 d6 d7 en park smp vref vdda vss sar_drivers
 xarray   top bt b0 b1 b2 b3 b4 b5 b6 b7 vss sar_array
 xcomp    top vcm clkc cmp vddc vss sar_comparator

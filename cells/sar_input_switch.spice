@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* sar_input_switch.spice    bottom-plate input gates and top-plate switch
+* sar_input_switch.spice    bottom-plate input gates
 * ------------------------------------------------------------------------------
 
-.subckt sar_input_switch vin vcm top bt b0 b1 b2 b3 b4 b5 b6 b7 smp tsw vdda vss
+.subckt sar_input_switch vin bt b0 b1 b2 b3 b4 b5 b6 b7 smp vdda vss
 
 * ------------------------------------------------------------------------------
 * Gate drive
@@ -40,21 +40,5 @@ XNT0 vin smpn b0 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1  ad=0.1218 a
 XPT0 vin smpb b0 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 fF
 XNTT vin smpn bt vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as bit 0
 XPTT vin smpb bt vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 fF
-
-* ------------------------------------------------------------------------------
-* Top-plate switch
-* ------------------------------------------------------------------------------
-
-* Standard-Vt and minimum size to hold injection and leakage down. An NMOS alone
-* is enough because top is at vcm whenever tsw is high.
-XNTOP top tsw vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet_01v8_ss L=0.15 VGS=1.02: Ron*W = 3.3 kOhm um, 0.5 mV step at ff_hot
-
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-
-Cwsmpb smpb vss 5f
-Cwsmpn smpn vss 5f
-Cwtsw  tsw  vss 1f
 
 .ends sar_input_switch

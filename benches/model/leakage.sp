@@ -15,8 +15,10 @@ top-plate leakage while converting
 @LIBRARY@
 
 * The default gmin of 1e-12 S across every junction alone gives about 0.6 pA
-* per junction at 0.6 V, so it is lowered by four decades.
-.options abstol=1e-16 gmin=1e-16
+* per junction at 0.6 V, so it is lowered by four decades. The operating
+* point of the extracted blocks does not converge at that gmin alone, so every
+* node gets a 1 POhm shunt, which adds about 1 fA at the top plate.
+.options abstol=1e-16 gmin=1e-16 rshunt=1e15
 
 * ------------------------------------------------------------------------------
 * Supplies and sources
@@ -60,7 +62,8 @@ XBpd   low_a  0 0 vddd vddd pd   sky130_fd_sc_hd__buf_1
 * Blocks on the top plate
 * ------------------------------------------------------------------------------
 
-XSW vin vcm top bt b0 b1 b2 b3 b4 b5 b6 b7 smp tsw vdda 0 sar_input_switch
+XSW vin bt b0 b1 b2 b3 b4 b5 b6 b7 smp vdda 0 sar_input_switch
+XTS top vcm tsw vdda 0 sar_top_switch
 
 XDRV bt b0 b1 b2 b3 b4 b5 b6 b7 dlow dlow dlow dlow dlow dlow dlow d7 en park smp vref vddr 0 sar_drivers
 

@@ -80,7 +80,7 @@ set num_threads=1
 
 * integration time, clkc fall to the latch outputs' common mode at 0.4 V
 * (about the threshold of the latch NMOS)
-tran 0.5n 1.15u 0 0.5n
+tran 0.5n 1.5u 0 0.5n
 let half = v(vdda)[0] / 2
 let common = (v(xdut.outp) + v(xdut.outn)) / 2
 meas tran fall when v(clkc) = $&half fall=1 td=1.05u
