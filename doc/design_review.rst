@@ -624,3 +624,143 @@ findings and what became of each against the built design.
 The reviewer also raised the comparator's output as an input with no timing
 constraint. That is refuted by the logic's constraints, which set cmp's input
 delay to 300 ns after the falling clock edge.
+
+9 Findings on the plan with the drawn blocks
+--------------------------------------------
+
+The plan as changed for the drawn blocks (sar_top_switch apart from the input
+switch, the comparator's inverters and NAND SR latch, the matched devices in
+halves, and the drawn blocks of its Section 7.2) was reviewed by a reviewer who
+had only the specification and the changed plan. The reviewer's ngspice runs
+used a stand-in comparator of its own (an input pair of L 0.5 um and no
+current-limited tail), so its kickback figures are those of the stand-in and
+not of the design. Table 9 lists the findings and what became of each against
+the drawn blocks. CI-9 is the clean-clone run recorded in the README.
+
+.. list-table:: Table 9. Findings on the plan with the drawn blocks
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Response
+     - Covered by
+   * - K1
+     - inp floats on the array while inn sits on vcm, so the pair's kick at
+       each evaluation moves the top plate alone. The stand-in gave 4.8 to
+       17 mV of kick, 1 to 3.6 LSB. Proposed fix: sample inn on its own
+       capacitor matched to the top plate, through a replica of
+       sar_top_switch.
+     - high
+     - Agreed in kind, far smaller in size. The drawn comparator's offset
+       with inp floating on 1.09 pF is -0.20, -0.04 and -0.57 mV at tt,
+       ss_cold and ff_hot (sar_comparator configuration), and the
+       schematic's 0.07, -0.05 and 0.30 mV. Its tail is limited to 2.3 uA
+       by an always-on L 4 um device, which keeps the drains' swing during
+       integration slow. The wire coupling from inp to dn and tail was cut
+       from 0.85 and 0.67 fF to 0.25 and 0.34 fF (design failure note 8.9).
+       The ff_hot figure stays outside the block's own 0.47 mV budget and
+       stands in signoff/pending. The replica capacitor on inn is not built.
+     - sar_comparator configuration (comparator_offset), convert bench at
+       every corner (codes of the quarter-LSB inputs and
+       conservation_error_mv).
+   * - K2
+     - tsw opens on the falling edge of cycle 1, and clkc falls on the same
+       edge, so the top plate freezes while a kick arrives (5.8 mV for
+       5 ns of skew in the stand-in).
+     - high
+     - Refuted by the logic. The comparator is enabled by cen, which is
+       compare and not parked, and compare is set on the rising edge that
+       ends cycle 1. sar_powerdown registers cen on that rising edge, so the
+       first evaluation falls at the falling edge of cycle 2, 500 ns after
+       tsw opens, and the comparator is held in reset through the whole
+       sample.
+     - Convert bench (conservation_error_mv, from the settled plate after
+       tsw opens), the model's sample run (injection 400 ns after tsw
+       opens).
+   * - K3
+     - A standard-Vt header of W 4 um at L 0.15 um leaks 137 nA at ff,
+       85 C. With cmp latched high at entry, the NAND fights the clamp and
+       pulls vddc down, so the header sees 1.98 V.
+     - high
+     - Refuted by the drawn block. The header is a pfet_01v8 of W 4 um at
+       L 0.35 um (0.005 nA off at ff_hot), and the NAND latch is supplied
+       from vddc, so the fight ends as vddc falls. The drawn
+       sar_powerdown draws 0.135 nA at ff_hot in power-down, and the whole
+       analog core 1.333 nA in the specification's powerdown row.
+     - sar_powerdown configuration (powerdown_block), powerdown bench at
+       ff_hot, planted fault header_lvt.
+   * - K4
+     - The plan does not say whether pd or cen drives the header, the clock
+       gate and the clamp. A clamp that lets go before vddc returns leaves
+       cmp floating into a kit buffer.
+     - medium
+     - Defined in the design, not in the plan's text. pd drives the header
+       and the clamp together (pdb and pdh), and the clock gate takes the
+       registered cen and pdb, so clkc goes high (reset) as soon as pd
+       falls and stays high through the two sampling cycles while vddc
+       settles (1.9 kOhm into 1.1 pF). In power-down clkc is low with vddc
+       cut, as the reviewer noted.
+     - Wakeup bench (wakeup_error 0 LSB and wakeup_time at every corner),
+       powerdown bench.
+   * - K5
+     - The plan uses a 0.77 pF array in Sections 2 and 5 and 1.09 pF in
+       Section 7.2, so figures that scale with the array disagree.
+     - medium
+     - The 0.77 pF is the plan's starting point. The drawn array's
+       extraction (1085.1 fF switched) is what every bench that holds the
+       top plate simulates. The comparator's block bench loads inp with
+       1.09 pF, the extracted figure.
+     - cts bench, every converter bench on the extracted array.
+   * - K6
+     - The floorplan calls the bit pins pitch-matched, but they leave the
+       array together at its lower-left corner and their fan-out is drawn
+       nowhere. park is listed among the wires that run up beside the array,
+       where no block takes it, and pd, a port of sar_powerdown, is not.
+     - medium
+     - Agreed. The fan-out and the wires beside the array belong to the
+       macro's assembly, which is not built. The plan's wire list is
+       corrected in the datasheet's floorplan text: tsw, cen, pd and the
+       gated clock run up beside the array, and park, en, d and smp stay below it.
+     - signoff/pending (macro_assembly).
+   * - K7
+     - The blocks add up to about 9950 um2, not about 9000 um2.
+     - low
+     - Agreed. The datasheet gives each drawn cell's area and their sum,
+       10012 um2 before assembly, from the drawn layouts.
+     - Datasheet Section 4 (areas from signoff's area figure of each
+       block).
+   * - K8
+     - The straps are called widest at b7's end and 2 um wide. The vss
+       strap carries the pull-down of half the array at the bit-7 trial,
+       not the b7 peak.
+     - low
+     - Agreed in part. Both straps are 2 um of met3 along the whole row.
+       The extraction is capacitance only, so the straps' resistance
+       (about 2 Ohm over 84 um) is not simulated. At 0.5 mA that is 1 mV
+       for a few ns, against 390 ns of settling.
+     - drivers_settle row of the sar_drivers configuration (settling with
+       the straps' capacitance, not their resistance).
+   * - K9
+     - The block diagram still shows vcm into sar_input_switch and no
+       sar_top_switch.
+     - low
+     - Agreed. The README's diagram shows sar_top_switch apart.
+     - README.
+   * - K10
+     - A standard pfet_01v8 threshold at ss, -20 C is near 0.79 V, not
+       1.1 V, so the LVT devices are not forced by headroom and cost
+       leakage at ff, 85 C.
+     - low
+     - Noted and not changed. The LVT devices stay, since every settling
+       row passes at ss_cold with them and the powerdown row is 1.333 nA
+       at ff_hot against 250 nA.
+     - switch and driver settling rows at ss_cold, powerdown bench.
+
+The reviewer also checked and refuted these suspicions with the stand-in: the
+NAND latch's reset and hold, the decision time at ss, -20 C and 1.62 V (0.9 to
+1.5 ns), the first decision after power-down, the top switch's leakage
+(4.9 pA at ff, 85 C with the top plate at 0 V) and its on-resistance, the
+vdda guard ring, the split halves in the mismatch samples, and the straps'
+electromigration.

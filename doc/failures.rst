@@ -357,3 +357,134 @@ for that figure.
    top-plate switch's own capacitance, which the deck's top-plate total
    leaves out, gave a slope of about 0.35 mV over the input range. It reads
    400 ns after tsw opens, before smp opens.
+
+8 Drawn transistor blocks
+-------------------------
+
+8.1 Comparator offset from its first drawing
+   The first drawing of the comparator gave 24 to 32 mV of offset at
+   nominal matching (comparator bench), then 9.10, 2.80 and 7.66 mV at tt,
+   ss_cold and ff_hot, against 0.227 mV on the schematic. The inp wire ran
+   about 50 um beside clkc (3.5 fF) and cmp (3.8 fF), and the crossings of
+   the common-centroid quads left up to 0.38 fF between twin nets (dn 13.58
+   against dp 13.20 fF, cmp to dp 0.215 against cmpb to dn 0.007 fF). The
+   latch is that sensitive: on the schematic, 0.4 fF more on dn moves the
+   offset by -9.6 mV, and 0.25 fF from dn to outn by +13 mV. The pair now
+   sits at the lower edge beside the inputs, each routing channel is
+   planned once and mirrored with every net swapped for its twin, the
+   quads' diagonal connections cross at the axis one pair at a time with
+   directions chosen by trial, and cmp and cmpb leave on mirrored met3
+   columns behind vddc shields. Every twin pair now agrees within 0.07 fF.
+
+8.2 A decision that depended on the one before it
+   With the wiring balanced, the offset was -0.32, -1.12 and -5.48 mV, and
+   at ff_hot the decision at 1.5 us followed the one at 0.5 us: it switched
+   between -8 and -6 mV after a low decision and between +2 and +4 mV after
+   a high one. The NOR SR latch sat directly on outn and outp. As both rose
+   together early in evaluation, the NOR output that was high fell and
+   kicked its own input node through its devices' gate-drain capacitance
+   and its wire, so the kick depended on the previous state. A minimum
+   inverter on each output now feeds a NAND SR latch, and both previous
+   states switch between -2.5 and -2.0 mV at ff_hot (0.5 mV steps).
+
+8.3 The comparator's remaining offset
+   With the new output stage the drawn comparator gives -0.60, -0.49 and
+   -0.84 mV at tt, ss_cold and ff_hot with inp on the drawn array's
+   1.09 pF, against 0.07, -0.05 and 0.30 mV on the schematic, outside the
+   0.1 LSB (0.47 mV) budget. With every extracted capacitor averaged with
+   its mirror twin the block still gives -0.95 mV at tt, so the rest comes
+   from the drawn nodes' larger capacitance with inp floating and inn
+   driven, not from imbalance. It stands in signoff/pending. Until the
+   decision memory was gone, the model's comparator deck stopped with "a
+   kickback decision went the wrong way", since its first overdrive, 1 LSB,
+   lay inside the 9 mV offset.
+
+8.4 Top-plate switch leakage read as gmin
+   The top-plate switch bench first read exactly 1.1 pA at 1.1 V, which was
+   ngspice's default gmin of 1 pS across the junction. The bench sets gmin
+   to 1e-15 S and reads 0.0017 pA at tt and 0.286 pA at ff_hot.
+
+8.5 Switched wiring in the power-down block
+   The first drawing routed every net of sar_powerdown in met2 channels
+   along the block, 106 fF of wiring in all, and the block took 215 fJ a
+   clock cycle while enabled at tt against 66 fJ on the schematic. Ordering
+   the gates by signal brought it to 186 fJ, since every terminal still cost
+   about 0.5 fF of stub and via. The gates are now painted by hand as
+   standard cells are (one PMOS row over one NMOS row, a shared poly column
+   for each gate, li1 drain straps, series devices sharing diffusion, every
+   net one met1 track in the row), with ck and ckb swapped at each pair of
+   transmission gates so that each needs one track: 35.9 fF of wiring,
+   102.7 fJ a cycle, and 24.6 um by 6.3 um in place of 36.1 um by 13.2 um.
+
+8.6 Power-down block current at the default tolerance
+   The power-down block's bench read ±0.46 nA at ss_cold from the charge
+   error of the clock edges, and the sign flipped between trap and gear
+   integration. The bench runs at reltol 1e-5, abstol 1e-15 and chgtol
+   1e-18, where the figure settles near the gmin floor of about 0.04 nA.
+
+8.7 Drivers and input gates drawn device by device
+   The first drawing placed every device of the drivers and the input
+   gates in its own guard ring, one column a slice: 83.7 um by 97.6 um and
+   83.7 um by 46.9 um, twice the array's height, with 683 fF on the drivers'
+   gate nets. In a trial of the energy bench at tt the drivers' gate logic
+   drew 0.378 uW against 0.084 uW on the schematic, and the analog core
+   1.368 uW against 0.713 uW. Rows with shared tap strips brought the blocks
+   to 36.8 um and 12.4 um tall and the gate nets to 376 fF. The drivers are
+   now painted in standard-cell style like the power-down block, one
+   procedure for a bit's gate placed eight times: 10.4 um tall, 75 fF on
+   act, pg, ng and sg together and 236 fF of wiring in all.
+
+8.8 An integer halving dropped the long gates
+   In the drivers' script an expression ``1 / 2`` gave 0 in Tcl, which left
+   out the L 1 um gates of the weak pull-downs and shorted every plate to
+   vss in the drawing. Every halving is now written in floating point
+   (``/ 2.0``).
+
+8.9 Wire coupling from the floating inp
+   With the inverters and the NAND latch, the drawn comparator still gave
+   -0.60, -0.49 and -0.84 mV. In the tt extraction inp carried 0.85 fF to
+   dn and 0.67 fF to tail beside the pair's own gate capacitance, and with
+   those two couplings and their twins deleted from the extracted netlist
+   the bench read +0.05 mV. Both nodes rise in every evaluation and kick
+   the floating top plate, while inn is held by vcm. The vddc shields
+   beside the inp and inn verticals now run to the lower edge, the pair's
+   gate channels keep vddc outermost, tail joins its tracks on a met1 strap
+   down the axis, and inp and inn pass under a vddc patch where they cross
+   the dn and dp verticals. inp now carries 0.25 fF to dn and 0.34 fF to
+   tail, and the offset is -0.20, -0.04 and -0.57 mV. One of five trials,
+   in which dn rather than dp bridged the pair's lower twist, moved it to
+   -0.96, -0.60 and -1.66 mV and was undone. ff_hot stays outside the
+   0.47 mV budget: with every extracted capacitor averaged with its twin
+   it still gives -0.51 mV there, and -0.38 mV with inp's wire coupling
+   cut to the 83 aF that each pair device carries to dn and to tail in its
+   own cell. A capacitor from inp to clkc of about 0.1 fF would cancel the
+   rest at ff_hot only, so none was drawn. The pair_drain_extra_wire fault
+   moved its extra dn vertical from -4.8 to -10.4 um, because at -4.8 um
+   the new inp dive merged with the vddc patch.
+
+8.10 Model decks on the extracted blocks
+   The first run of the model bench on the extracted blocks stopped at
+   ss_cold twice. The noise deck's transient ended 50 ns after the
+   decision's clock edge, before the latch outputs' common mode reached
+   0.4 V, and now runs to 1.5 us. The leakage deck's operating point at
+   gmin 1e-16 failed every gmin and source step and fell back on a
+   transient operating point, which read 1.0 pA at 0.6 V against
+   0.00007 pA at 0.5 and 0.7 V. A 1 POhm shunt on every node lets it
+   converge at every corner and adds about 1 fA at the top plate.
+
+8.11 Energy of the drawn comparator
+   On the extracted blocks the analog and reference power rose from 0.712
+   to 1.034 uW at tt and missed the 1 uW stretch goal. The energy bench
+   puts most of the rise in the comparator, 3.09 pJ a conversion against
+   1.23 pJ on its schematic: its decision nodes carry their wire in a
+   block 67 um tall (outn and outp 21.6 fF, cmp and cmpb 17.7 fF, dn and
+   dp 15 fF and clkc 19.1 fF in the tt extraction), and every one of them
+   swings at each of the eight decisions. The power-down block, which
+   drives clkc, rose from 0.81 to 1.49 pJ with it. Reordering the rows so
+   that the met3 verticals stop at the rows they serve cut those nets'
+   wire from 145 to 115 and 99 fF in two trial layouts, with DRC, LVS and
+   extraction passing, but each moved the offset at ff_hot from -0.57 to
+   -0.71 and -1.09 mV: a moved row changes which tracks cross the quads'
+   twists, and tsw or the tail strap then coupled 64 to 115 aF more onto
+   one twin than the other. Neither was kept. Row order and twists have to
+   be planned together, with tsw and tail clear of every twisted channel.
