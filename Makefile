@@ -53,7 +53,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 drawn: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/paint.tcl
 	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 || (tail -20 magic.log; false)
 	test -s $@

@@ -15,42 +15,12 @@
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-proc um {value} {
-    return "[format %.3f [expr {round($value * 200.0) / 200.0}]]um"
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# via1 (met1 to met2) centred on a point, both pads long in x
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # via2 (met2 to met3) onto a strap
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc mcon {x y} {
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
-
-proc li_column {x y1 y2} {
-    rect locali [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2)}]
-}
-
-# gate contact: licon on a poly pad, with its li1 pad
-proc gate_contact {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
 # Tap rail along the row. The tap diffusion stops 0.12 um past its last

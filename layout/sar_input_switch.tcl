@@ -306,6 +306,18 @@ proc track_offsets {terms tracks ntracks} {
     return $offsets
 }
 
+# Terminals on channel k, between row k - 1 below and row k above
+proc channel_terms {rows k} {
+    set terms {}
+    if {$k > 0} {
+        set terms [row_terminals [lindex $rows [expr {$k - 1}]] up]
+    }
+    if {$k < [llength $rows]} {
+        set terms [concat $terms [row_terminals [lindex $rows $k] down]]
+    }
+    return $terms
+}
+
 # Stack the rows of a region from its first track at y 0. Returns the row
 # bases, the channels {base tracks terminals offsets}, the region top, and
 # the extents of diffusion and cell boxes. A channel starts CH_FLOOR above
@@ -319,13 +331,7 @@ proc stack_region {rows side} {
     set base 0
     set count [llength $rows]
     for {set k 0} {$k <= $count} {incr k} {
-        set terms {}
-        if {$k > 0} {
-            set terms [row_terminals [lindex $rows [expr {$k - 1}]] up]
-        }
-        if {$k < $count} {
-            set terms [concat $terms [row_terminals [lindex $rows $k] down]]
-        }
+        set terms [channel_terms $rows $k]
         lassign [assign_channel $terms $side] tracks ntracks
         set offsets [track_offsets $terms $tracks $ntracks]
         lappend channels [list $base $tracks $terms $offsets]
@@ -357,13 +363,7 @@ proc spine_nets {rows globals} {
     set seen [dict create]
     set count [llength $rows]
     for {set k 0} {$k <= $count} {incr k} {
-        set terms {}
-        if {$k > 0} {
-            set terms [row_terminals [lindex $rows [expr {$k - 1}]] up]
-        }
-        if {$k < $count} {
-            set terms [concat $terms [row_terminals [lindex $rows $k] down]]
-        }
+        set terms [channel_terms $rows $k]
         foreach t $terms {
             dict set seen [lindex $t 0] $k 1
         }

@@ -14,21 +14,7 @@ set header_model sky130_fd_pr__pfet_01v8
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-proc um {value} {
-    return "[format %.3f [expr {round($value * 200.0) / 200.0}]]um"
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# via1 (met1 to met2) centred on a point, both pads long in x
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # tap strip along x or y: diffusion, contacts, li1, mcon and met1
 proc tap {kind x1 y1 x2 y2} {
@@ -226,10 +212,6 @@ foreach strip $strips w $strip_widths {
 }
 
 # supply and strap drops from the contacts
-proc li_column {x y1 y2} {
-    rect locali [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2)}]
-}
-
 set yrail_n [expr {$rail / 2.0}]
 set yrail_p [expr {$yvdda + $rail / 2.0}]
 for {set index 0} {$index < $count} {incr index} {
@@ -257,13 +239,6 @@ for {set index 0} {$index < $count} {incr index} {
     } elseif {$kind eq "G"} {
         set gate($index) [list $pnet $nnet]
     }
-}
-
-# gate contact: licon on a poly pad, with its li1 pad
-proc gate_contact {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
 # A shared gate takes its contact on the side of its track. The poly is L
@@ -297,11 +272,6 @@ foreach index [array names gate] {
 }
 
 # crossed clocks of the transmission gate pairs
-proc mcon {x y} {
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
-
 foreach {first second} $crossovers {
     set xa [slot_x $first]
     set xb [slot_x $second]

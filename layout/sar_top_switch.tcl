@@ -14,19 +14,7 @@ drc off
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
-        [grid [expr {max($x0, $x1)}]]um [grid [expr {max($y0, $y1)}]]um
-    paint $layer
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc ring {layers cont x0 y0 x1 y1 width} {
     foreach {a b c d} [list \

@@ -27,7 +27,7 @@ Table 1. Views.
 | View | Path | Made by |
 |---|---|---|
 | Schematics and LVS netlists of the analog blocks (hand-written SPICE) | cells/sar_comparator.spice, cells/sar_top_switch.spice, cells/sar_input_switch.spice, cells/sar_drivers.spice, cells/sar_powerdown.spice | |
-| Block layouts | build/layout/sar_comparator.gds, sar_top_switch.gds, sar_input_switch.gds, sar_drivers.gds, sar_powerdown.gds | layout/sar_comparator.tcl and the four other scripts of the same names (Magic, `make drawn`, part of `make all`) |
+| Block layouts | build/layout/sar_comparator.gds, sar_top_switch.gds, sar_input_switch.gds, sar_drivers.gds, sar_powerdown.gds | layout/sar_comparator.tcl and the four other scripts of the same names, with their shared painting procedures in layout/paint.tcl (Magic, `make drawn`, part of `make all`) |
 | Block simulation netlists (flat, capacitance only) | build/extracted/BLOCK.spice | `signoff extract signoff/BLOCK.toml BLOCK`; every `signoff run` extracts its own copy |
 | Block DRC, LVS and extraction reports | build/signoff/BLOCK/report.json | `signoff run signoff/BLOCK.toml` (run by `make test`) |
 | Top level with the co-simulated logic | cells/sar_adc.spice | |
