@@ -343,11 +343,11 @@ not drawn.
      - 0.135
    * - sar_array
      - 84 by 74 um, 6267 um2
-     - 
+     -
      - Section 7
-     - 
-     - 
-     - 
+     -
+     -
+     -
 
 The drawn analog core adds up to 10012 um2 before assembly, of which the
 array is 63 %. The comparator's pair and latch pairs are mirrored about one

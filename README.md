@@ -51,7 +51,7 @@ Table 1. Views.
 
 ## Key parameters
 
-Table 2 gives the main figures over the specification's corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), with every analog block simulated from the flat extraction of its layout. Min and max are the lowest and highest figure over those three corners unless the line names other runs. Each line names its run: CI-9 is the clean-clone `.ci/run` of 2026-12-25 on commit COMMIT_CI9 with an empty HOME; "plots" is `make plots` (the energy, wakeup, model and agreement benches and the flow bench) on commit 5552e9b; "crossings" is `make crossings` on commit 5552e9b, over ss_cold, the three corner crossings and the four supply splits (datasheet Section 9).
+Table 2 gives the main figures over the specification's corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), with every analog block simulated from the flat extraction of its layout. Min and max are the lowest and highest figure over those three corners unless the line names other runs. Each line names its run: CI-9 is the clean-clone `.ci/run` of 2026-12-25 on commit fe1bb47 with an empty HOME; "plots" is `make plots` (the energy, wakeup, model and agreement benches and the flow bench) on commit 5552e9b; "crossings" is `make crossings` on commit 5552e9b, over ss_cold, the three corner crossings and the four supply splits (datasheet Section 9).
 
 Table 2. Key parameters.
 
@@ -86,7 +86,7 @@ Table 2. Key parameters.
 
 ## Results
 
-Table 3 gives the figures of the specification's rows in run CI-9, where every row simulates the flat extractions of the comparator, the top-plate switch, the input switch, the drivers and the power-down block besides the array's. signoff/shearcap.toml ended SIGNOFF PASS with 16 of 16 rows met and its four planted faults caught: valid_waits_for_done (24 failed checks) and clock_runs_in_powerdown (66 failed checks, the gated clock running in power-down) by spec:logic, the power-down header's (an LVT header, patched in its layout and schematic) by spec:powerdown at 1450.8 nA at ff_hot, and the comparator pair's (one side of the pair at minimum size, patched in both) by spec:sndr at 26.1 dB at ff_hot. signoff/sar_array.toml ended SIGNOFF OPEN with drc, pex, its cts row and the planted layout fault passed and only signoff's own LVS open (see Tools below). Each drawn block's own configuration (signoff/sar_comparator.toml, sar_top_switch.toml, sar_input_switch.toml, sar_drivers.toml and sar_powerdown.toml) passed DRC, LVS and extraction with its row at tt, ss_cold and ff_hot: sar_top_switch, sar_input_switch, sar_drivers and sar_powerdown ended SIGNOFF PASS, the last with its planted fault (an n-tap strip left out) caught by DRC's latch-up rules, and sar_comparator ended SIGNOFF OPEN on its offset row at ff_hot (-0.57 mV against 0.47 mV) and its planted fault, which signoff refuses while the row fails; both stand in signoff/pending. The datasheet's Table 3b gives every block's row and its Table 15 sets each row on the schematic blocks beside the extracted ones. The full tables of the run are build/signoff/NAME/spec/table.md for each configuration.
+Table 3 gives the figures of the specification's rows in run CI-9, where every row simulates the flat extractions of the comparator, the top-plate switch, the input switch, the drivers and the power-down block besides the array's. signoff/shearcap.toml ended SIGNOFF PASS with 16 of 16 rows met and its four planted faults caught: valid_waits_for_done (24 failed checks) and clock_runs_in_powerdown (66 failed checks, the gated clock running in power-down) by spec:logic, the power-down header's (an LVT header, patched in its layout and schematic) by spec:powerdown at 1450.8 nA at ff_hot, and the comparator pair's (one side of the pair at minimum size, patched in both) by spec:sndr at 26.1 dB at ff_hot. signoff/sar_array.toml ended SIGNOFF OPEN with drc, pex, its cts row and the planted layout fault passed and only signoff's own LVS open (see Tools below). Each drawn block's own configuration (signoff/sar_comparator.toml, sar_top_switch.toml, sar_input_switch.toml, sar_drivers.toml and sar_powerdown.toml) passed DRC, LVS and extraction with its row at tt, ss_cold and ff_hot: sar_top_switch, sar_input_switch, sar_drivers and sar_powerdown ended SIGNOFF PASS, the last with its planted fault (an n-tap strip left out) caught by Magic's DRC rule nwell.4 (every n-well holds a metal-connected tap), and sar_comparator ended SIGNOFF OPEN on its offset row at ff_hot (-0.57 mV against 0.47 mV) and its planted fault, which signoff refuses while the row fails; both stand in signoff/pending. The datasheet's Table 3b gives every block's row and its Table 15 sets each row on the schematic blocks beside the extracted ones. The full tables of the run are build/signoff/NAME/spec/table.md for each configuration.
 
 signoff's values.csv labels the runs of the analog rows "schematic", and signoff prints "met on the schematic", because the kit buffers of the top level (sky130_fd_sc_hd__buf_1 and buf_2) are simulated from the kit's SPICE netlists, which have no layout extracted. In those runs the array and all five transistor blocks are the flat Magic extractions of their layouts (the cells.spice of each run folder holds them, marked "extracted by Magic"); the cts row simulates the array alone, and the logic rows run the RTL or the routed netlist.
 
@@ -160,9 +160,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 ## Run time
 
-In run CI-7 on this 8-core machine, `.ci/run` took 1059 s of wall time, of which `signoff run signoff/shearcap.toml` reported 932 s for the specification rows and 101 s for the four planted faults. The user CPU time of the run was not recorded. Run CI-8, the same `.ci/run` on commit cc99442 (the post script's shared conversion helper, the energy plot's single whole-macro sum and the macro's assembly listed in signoff/pending, after CI-7), gave the same figure for every row and the same four faults caught, ended with the same two verdicts and took 1011 s. Earlier runs took 553 s (CI-3) and 633 s (CI-6); In CI-7 the flow bench also runs the logic bench on the routed netlist and reads its VCD at three Liberty corners, and the convert deck's transient took about twice the CPU time that it took in CI-3; the drivers have gained devices since, but the cause of the slower transient was not profiled. The agreement bench repeats the convert deck's transient at each corner, and the model's block runs took 42 to 52 CPU seconds a corner.
+In run CI-9 on this 8-core machine, `.ci/run` took 1125 s of wall time, of which `signoff run signoff/shearcap.toml` reported 895 s for the specification rows and 96 s for the four planted faults; the array's and the five blocks' configurations took the rest, each block's row at three corners within 33 s. The user CPU time of the run was not recorded. Earlier runs took 553 s (CI-3), 633 s (CI-6), 1059 s (CI-7) and 1011 s (CI-8, commit cc99442, the last on the schematic blocks). The agreement bench repeats the convert deck's transient at each corner.
 
-The convert bench simulates 92.2 us, one warm-up conversion and eight measured ones (9.22 conversion periods). On the extracted array ngspice timed its transient at 444.6 s of CPU at tt, 505.5 s at ss_cold and 406.8 s at ff_hot in run CI-7 (`Transient analysis time` in the run log, with eight simulations sharing the eight cores), so one conversion at transistor level with the logic co-simulated costs about 48 CPU seconds (444.6 s / 9.22 = 48.2 s at tt), against 22 s in run CI-3 (commit c54e447).
+The convert bench simulates 92.2 us, one warm-up conversion and eight measured ones (9.22 conversion periods). On the extracted blocks and array ngspice timed its transient at 435.4 s of CPU at tt, 472.6 s at ss_cold and 454.0 s at ff_hot in run CI-9 (`Transient analysis time` in the run log, with eight simulations sharing the eight cores), against 444.6, 505.5 and 406.8 s on the schematic blocks in run CI-7, so one conversion at transistor level with the logic co-simulated still costs about 47 CPU seconds (435.4 s / 9.22 at tt).
 
 ## Documents
 
