@@ -1,4 +1,4 @@
-drivers: bottom-plate drivers switching ideal plate loads
+drivers: bottom-plate drivers switching the array's plates
 * ------------------------------------------------------------------------------
 * drivers.sp    bit-7 plate settling and peak current
 * ------------------------------------------------------------------------------
@@ -12,6 +12,7 @@ drivers: bottom-plate drivers switching ideal plate loads
 * ------------------------------------------------------------------------------
 
 Vdrv  vddr  0 {vdd}
+Vdda  vdda  0 {vdd}
 Vddd  vddd  0 {vdd}
 
 Vref  vrefs 0 {vref}
@@ -39,20 +40,18 @@ XBlow  low_a  0 0 vddd vddd dlow sky130_fd_sc_hd__buf_2
 * Device under test and its loads
 * ------------------------------------------------------------------------------
 
-XDRV bt b0 b1 b2 b3 b4 b5 b6 b7 dlow dlow dlow dlow dlow dlow dlow d7 en park smp vref vddr 0 sar_drivers
+XDRV bt b0 b1 b2 b3 b4 b5 b6 b7d dlow dlow dlow dlow dlow dlow dlow d7 en park smp vref vddr 0 sar_drivers
 
-* whole plate capacitance of the extracted array, top plate to ground, with
-* b7's current sensed
-Cbt  bt  0  45.7f
-Cb0  b0  0  54.6f
-Cb1  b1  0  71.4f
-Cb2  b2  0 100.4f
-Cb3  b3  0 162.2f
-Cb4  b4  0 274.2f
-Cb5  b5  0 470.0f
-Cb6  b6  0 799.4f
-Vb7  b7  b7c 0
-Cb7  b7c 0 1248.4f
+* the array with its top plate held at vcm by the closed top-plate switch
+Vtsw  tsw_a 0 {vdd}
+XBtsw tsw_a 0 0 vddd vddd tsw sky130_fd_sc_hd__buf_2
+Vcm   vcms  0 0.6
+Rcm   vcms  vcm 1k
+XTS   top vcm tsw vdda 0 sar_top_switch
+
+* b7's current is sensed between the driver and the array
+Vb7   b7d b7 0
+XARRAY top bt b0 b1 b2 b3 b4 b5 b6 b7 0 sar_array
 
 * ------------------------------------------------------------------------------
 * Run

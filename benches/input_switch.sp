@@ -1,4 +1,4 @@
-input_switch: bottom-plate input gates sampling the far rail onto ideal plate loads
+input_switch: bottom-plate input gates sampling the far rail onto the array
 * ------------------------------------------------------------------------------
 * input_switch.sp    input gate settling from parked plates
 * ------------------------------------------------------------------------------
@@ -27,16 +27,13 @@ XBsmp smp_a 0 0 vddd vddd smp sky130_fd_sc_hd__buf_2
 
 XSW vin bt b0 b1 b2 b3 b4 b5 b6 b7 smp vdda 0 sar_input_switch
 
-* whole plate capacitance of the extracted array, top plate to ground
-Cbt  bt  0  45.7f
-Cb0  b0  0  54.6f
-Cb1  b1  0  71.4f
-Cb2  b2  0 100.4f
-Cb3  b3  0 162.2f
-Cb4  b4  0 274.2f
-Cb5  b5  0 470.0f
-Cb6  b6  0 799.4f
-Cb7  b7  0 1248.4f
+* the array with its top plate held at vcm by the closed top-plate switch
+Vtsw  tsw_a 0 {vdd}
+XBtsw tsw_a 0 0 vddd vddd tsw sky130_fd_sc_hd__buf_2
+Vcm   vcms  0 0.6
+Rcm   vcms  vcm 1k
+XTS   top vcm tsw vdda 0 sar_top_switch
+XARRAY top bt b0 b1 b2 b3 b4 b5 b6 b7 0 sar_array
 
 .ic v(bt)=0 v(b0)=0 v(b1)=0 v(b2)=0 v(b3)=0 v(b4)=0 v(b5)=0 v(b6)=0 v(b7)=0
 

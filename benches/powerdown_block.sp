@@ -39,10 +39,11 @@ XBcen cen_a 0 0 vddd vddd cen sky130_fd_sc_hd__buf_1
 
 XDUT clk cen pd clkc vddc cmp vdda 0 sar_powerdown
 
-* comparator decap on vddc, tail and reset gates on clkc, SR latch on cmp
-Cvddc vddc 0 1.1p
-Cclkc clkc 0 5f
-Ccmp  cmp  0 3f
+* the comparator with its inputs on vcm, and cmp into its kit buffer
+VCM   vcmsrc 0 0.6
+RCM   vcmsrc vcm 1k
+XCMP  vcm vcm clkc cmp vddc 0 sar_comparator
+XBO   cmp 0 0 vddd vddd cmpbuf sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
 * Runs

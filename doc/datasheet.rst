@@ -223,10 +223,10 @@ Table 3 lists the leaf cells. Each is a hand-written SPICE subcircuit except
 sar_unit, which a script types from the unit's Magic extraction, and
 sar_array, whose schematic of unit instances a script types from the bit map
 of the drawn array.
-The unit's capacitances are those of the extraction in run CI-9, and the
+The unit's capacitances are those of the extraction in run CI-10, and the
 logic's counts are those of the flow bench
 (``signoff sim signoff/shearcap.toml flow`` by ``make plots`` on commit
-5552e9b, the same in run CI-9).
+5552e9b, the same in run CI-10).
 
 .. list-table:: Table 3. Leaf cells
    :header-rows: 1
@@ -283,8 +283,16 @@ Tcl script (layout/BLOCK.tcl) that places the kit's own devices with
 ``magic::gencell`` and wires them with paint, and each is checked alone by
 its own configuration (signoff/BLOCK.toml): DRC in Magic and KLayout, LVS
 against the block's schematic, a flat C-only extraction, and one row from
-the block budgets at tt, ss_cold and ff_hot. Table 3b gives each block's size
-and its row, from ``signoff run signoff/BLOCK.toml`` in run CI-9. The input
+the block budgets at tt, ss_cold and ff_hot. Each row's bench loads the block
+with the macro's own neighbours, each simulated from its extraction: the
+comparator on the offset bench of the specification's offset row (the array
+on inp, sar_powerdown supplying and clocking it, cmp into its kit buffer),
+the drivers and the input switch on the array with the top-plate switch
+closed, and sar_powerdown with the comparator. signoff's own LVS refuses the
+array wherever it is a cell, as in the array's configuration, so the lvs
+check of those three configurations stays open with a 'tool:' row in
+signoff/pending and ``make lvs`` stands in. Table 3b gives each block's size
+and its row, from ``signoff run signoff/BLOCK.toml`` in run CI-10. The input
 switch and the drivers sit below the array on the 9.3 um pitch of its bit
 order, and the top-plate switch, the comparator and the power-down block
 above it at the top-plate pin. The control wires that run up beside the
@@ -293,7 +301,7 @@ and the fan-out from the array's
 nine bit pins to the 9.3 um slices belong to the macro's assembly, which is
 not drawn.
 
-.. list-table:: Table 3b. Drawn blocks and their own rows (run CI-9)
+.. list-table:: Table 3b. Drawn blocks and their own rows (run CI-10)
    :header-rows: 1
 
    * - Block
@@ -306,11 +314,11 @@ not drawn.
    * - sar_comparator
      - 24.5 by 67.2 um, 1643 um2
      - 249 fF
-     - offset at nominal matching, inp floating on 1.09 pF, within
-       +-0.47 mV
-     - -0.20
-     - -0.04
-     - -0.57 (open)
+     - offset at nominal matching on the macro's offset bench, inp
+       floating on the array, within +-0.47 mV
+     - -0.66 (open)
+     - -0.16
+     - -0.72 (open)
    * - sar_top_switch
      - 5.3 by 5.3 um, 28.5 um2
      - 4.6 fF
@@ -330,9 +338,9 @@ not drawn.
      - 83.7 by 10.5 um, 878 um2
      - 236 fF
      - bit-7 plate error 500 ns after its d edge, at most 0.05 LSB
-     - 9.8e-7
      - 1.2e-6
-     - 9.1e-7
+     - 2.1e-4
+     - 8.9e-7
    * - sar_powerdown
      - 24.9 by 6.4 um, 160 um2
      - 35.9 fF
@@ -353,9 +361,9 @@ The drawn analog core adds up to 10012 um2 before assembly, of which the
 array is 63 %. The comparator's pair and latch pairs are mirrored about one
 vertical axis, every routing channel is planned once for both halves, and
 every pair of twin nets agrees within 0.07 fF in the extraction. The drawn
-comparator's offset at ff_hot stays outside its own 0.1 LSB budget and
-stands in signoff/pending with its four attempts (design failure notes 8.1
-to 8.3 and 8.9). The drivers' vref and vss straps are 2 um of met3 along the
+comparator's offset at tt and ff_hot stays outside its own 0.1 LSB budget
+and stands in signoff/pending with its four attempts (design failure notes
+8.1 to 8.3, 8.9 and 8.12). The drivers' vref and vss straps are 2 um of met3 along the
 row for the peak current from vref at the bit-7 trial, 0.19, 0.13 and
 0.25 mA at tt, ss_cold and ff_hot (ref_peak_ma of the driver_settle bench,
 ``signoff sim signoff/shearcap.toml driver_settle`` at the three corners on
@@ -420,7 +428,7 @@ The specification's row counts the current of the analog blocks from vdda,
 vref and vcm. Its summary bounds the whole macro at 250 nA in power-down.
 Table 4 gives every pin with vin at VREF and the clock running, at tt and at
 ff_hot. The analog, vin and vddd-buffer figures come from the powerdown bench
-on the extracted blocks (run CI-9 at ff_hot, and ``signoff sim
+on the extracted blocks (run CI-10 at ff_hot, and ``signoff sim
 signoff/shearcap.toml powerdown --corner tt`` on commit 5552e9b at tt), which
 simulates the analog blocks and the kit buffers between the logic and them,
 with the logic co-simulated in the power-down state. The logic's figures come
@@ -493,7 +501,7 @@ vddc, which the header in sar_powerdown takes from vdda, so the power-down
 block's share is its own vdda current less the comparator's. The bench fails
 unless the metered currents add up to the vdda and vref sources within 1 %,
 and in these runs they agreed within 0.0001 %. The codes at every corner
-equal those of the convert bench in run CI-9, 99 for the input at 100.10 LSB
+equal those of the convert bench in run CI-10, 99 for the input at 100.10 LSB
 at ff_hot among them (Section 12).
 
 Table 5 gives the energy per conversion of each block over the eight
@@ -609,7 +617,7 @@ Table 5; the powered-down ones are those of Table 4.
 
 At typical the whole macro draws 2.43 uW converting, 0.43 uW over the
 summary's 2 uW: 1.033 uW of analog and reference power (1.034 uW in the
-convert bench of run CI-9), 0.187 uW in the kit buffers and the clock wire
+convert bench of run CI-10), 0.187 uW in the kit buffers and the clock wire
 (0.189 uW in the convert bench), and 1.207 uW in the logic. On the schematic
 blocks the analog share was 0.713 uW (commit 11a0fc6). The drawn comparator
 takes 3.09 pJ a conversion against 1.23 pJ on its schematic, because its
@@ -638,7 +646,7 @@ negative. Figure 2 shows the split on a logarithmic scale.
 
 Table 5b gives Walden's figure of merit, P / (2^ENOB fs) with
 ENOB = (SNDR - 1.76 dB) / 6.02 dB, from the model's median SNDR of a -1 dBFS
-sine over 200 draws (run CI-9, Table 13) and fs = 100 kS/s. The SNDR
+sine over 200 draws (run CI-10, Table 13) and fs = 100 kS/s. The SNDR
 is the model's, with the transistor blocks' terms; no transistor-level sine
 has been run.
 
@@ -828,7 +836,7 @@ straight line through the eight codes and gives the offset error and the gain
 error at full scale in LSB. With every code exact these eight inputs give
 +0.14 LSB and -0.28 LSB, which is the fit's own quantisation floor.
 
-Run CI-9 is the clean-clone ``.ci/run`` recorded in the README, and every
+Run CI-10 is the clean-clone ``.ci/run`` recorded in the README, and every
 run of Table 9 simulates the extracted blocks and array. The eight codes
 equal their ideal codes except for the input 0.10 LSB above the 99/100
 transition, which reads 99 where a run gives an error of 1. The conservation error
@@ -838,7 +846,7 @@ conservation gives from the settled plate after sampling, with ideal bit
 weights. It therefore holds the comparator's kicks, leakage and the array's
 ratio errors; it is not a droop of the sampled charge alone.
 
-.. list-table:: Table 9. Convert bench on the extracted blocks and array, nominal matching (run CI-9 and make crossings on commit 5552e9b)
+.. list-table:: Table 9. Convert bench on the extracted blocks and array, nominal matching (run CI-10 and make crossings on commit 5552e9b)
    :header-rows: 1
 
    * - Corner
@@ -848,19 +856,19 @@ ratio errors; it is not a droop of the sampled charge alone.
      - vddd, kit buffers and clock wire
      - Conservation error
    * - tt (1.8 V, 27 C)
-     - CI-9
+     - CI-10
      - 0
      - 1.034 uW
      - 0.189 uW
      - 0.135 mV
    * - ss_cold (1.62 V, -20 C)
-     - CI-9
+     - CI-10
      - 0
      - 0.863 uW
      - 0.146 uW
      - 0.133 mV
    * - ff_hot (1.98 V, 85 C)
-     - CI-9
+     - CI-10
      - 1
      - 1.400 uW
      - 0.290 uW
@@ -913,7 +921,7 @@ Table 10 gives four fixed-seed mismatch samples of every device at tt
 records "with uncommitted changes", which were to documents only). The codes
 move together, by the comparator's own offset (a 3 sigma of -37.8 to
 +37.7 mV, or about -8.1 to +8.0 LSB, from the offset row's 20 samples in run
-CI-9), and the gain error stays within the fit's quantisation spread of
+CI-10), and the gain error stays within the fit's quantisation spread of
 about 0.5 LSB. The converter's offset is untrimmed. Its offset error is
 therefore set by the comparator, and the convert row, which the
 specification states at nominal matching, does not bound it. The same seeds
@@ -1193,11 +1201,11 @@ ramp of 128 inputs an LSB, overdriven by 8 LSB at both ends, and the SNDR of a
 -1 dBFS coherent sine of 127 periods in 4096 samples, both with noise. A draw
 counts toward the yield when its DNL and INL both stay within 0.5 LSB (INL at
 each code's lower transition, end-point fitted). Table 12 gives each term at
-each corner from the model bench of run CI-9, whose block runs simulate the
+each corner from the model bench of run CI-10, whose block runs simulate the
 extracted comparator, switches, drivers and power-down block. Section 12
 sets each term beside its figure on the schematic blocks.
 
-.. list-table:: Table 12. Terms of the model (run CI-9, extracted blocks)
+.. list-table:: Table 12. Terms of the model (run CI-10, extracted blocks)
    :header-rows: 1
 
    * - Term
@@ -1283,12 +1291,12 @@ transition alike and is held by the offset row.
 ---------------------------------
 
 Table 13 gives the model's figures over the 200 draws at each corner from
-the model bench of run CI-9 (the run of Table 12), with the nominal array (no
+the model bench of run CI-10 (the run of Table 12), with the nominal array (no
 mismatch, no noise) beside them. The one draw of 200 that misses is seed 161
 at every corner, with a DNL of -0.59 LSB at tt, -0.60 LSB at ss_cold and
 -0.58 LSB at ff_hot.
 
-.. list-table:: Table 13. Model over 200 draws (run CI-9)
+.. list-table:: Table 13. Model over 200 draws (run CI-10)
    :header-rows: 1
 
    * - Figure
@@ -1329,7 +1337,7 @@ at every corner, with a DNL of -0.59 LSB at tt, -0.60 LSB at ss_cold and
 
 The agreement bench runs the convert deck on transistors with the extracted
 array and then the model at nominal matching without noise on the same eight
-inputs, in one run at each corner. Table 14 gives both in run CI-9. Both
+inputs, in one run at each corner. Table 14 gives both in run CI-10. Both
 differ only on the input 0.10 LSB above the 99/100 transition (469.22 mV),
 and in opposite directions: at tt the transistors read 100 and the model
 99, at ff_hot the transistors 99 and the model 100. There the drawn
@@ -1337,7 +1345,7 @@ comparator's kick and offset (Section 12) are as large as the input's
 distance from the transition. Every input a quarter LSB or more from a
 transition gave floor(vin/LSB) on both at every corner.
 
-.. list-table:: Table 14. Codes of the transistors and of the model (run CI-9)
+.. list-table:: Table 14. Codes of the transistors and of the model (run CI-10)
    :header-rows: 1
 
    * - vin (mV)
@@ -1412,10 +1420,10 @@ comparator, the top-plate switch, the input switch, the drivers and the
 power-down block besides the array's. Table 15 sets each row's figure on the
 schematic blocks (run CI-7, the last clean-clone run before the blocks were
 drawn, repeated by run CI-8) beside its figure on the extracted blocks (run
-CI-9), with the array extracted in both, and with the model terms that moved
+CI-10), with the array extracted in both, and with the model terms that moved
 most.
 
-.. list-table:: Table 15. Rows on the schematic and on the extracted blocks (runs CI-7 and CI-9)
+.. list-table:: Table 15. Rows on the schematic and on the extracted blocks (runs CI-7 and CI-10)
    :header-rows: 1
 
    * - Row or figure
@@ -1431,7 +1439,7 @@ most.
      - 0.107 / 0.108 / 0.109
      - 0.135 / 0.133 / 0.560
      - the drawn comparator's kick on the floating top plate; at ff_hot
-       its offset is -0.57 mV in its own bench
+       its offset is -0.72 mV on its own configuration's bench
    * - power, analog and reference (uW)
      - 0.712 / 0.622 / 0.847
      - 1.034 / 0.863 / 1.400
@@ -1505,7 +1513,7 @@ blocks' own rows are in Table 3b.
 ------------------------
 
 Table 16 gives every row of the specification at every corner that it is
-judged at, with its margin and the netlist, from run CI-9, the clean-clone
+judged at, with its margin and the netlist, from run CI-10, the clean-clone
 ``.ci/run`` recorded in the README. Every analog block in every row is the
 flat C-only extraction of its layout. signoff's values.csv still labels
 those runs "schematic", because the kit buffers of the top level
@@ -1515,12 +1523,13 @@ the flow and the cts bench "configured". signoff/shearcap.toml ended SIGNOFF
 PASS with 16 of 16 rows met and its four planted faults caught,
 signoff/sar_array.toml ended SIGNOFF OPEN with only signoff's own LVS open and
 ``make lvs`` standing in, and each drawn block's own configuration passed
-DRC, LVS and extraction (Table 3b). The specification's rows are met; its
+DRC, LVS and extraction of the block (Table 3b), with signoff's LVS of the
+array open where the array loads the block. The specification's rows are met; its
 summary's 2 uW for the whole macro while converting is not (Section 6 and
 signoff/pending), and the stretch goal of 1 uW is missed on the extracted
 blocks.
 
-.. list-table:: Table 16. Rows of the specification (run CI-9)
+.. list-table:: Table 16. Rows of the specification (run CI-10)
    :header-rows: 1
 
    * - Row

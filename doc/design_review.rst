@@ -635,7 +635,7 @@ had only the specification and the changed plan. The reviewer's ngspice runs
 used a stand-in comparator of its own (an input pair of L 0.5 um and no
 current-limited tail), so its kickback figures are those of the stand-in and
 not of the design. Table 9 lists the findings and what became of each against
-the drawn blocks. CI-9 is the clean-clone run recorded in the README.
+the drawn blocks. CI-10 is the clean-clone run recorded in the README.
 
 .. list-table:: Table 9. Findings on the plan with the drawn blocks
    :header-rows: 1
@@ -654,14 +654,15 @@ the drawn blocks. CI-9 is the clean-clone run recorded in the README.
        sar_top_switch.
      - high
      - Agreed in kind, far smaller in size. The drawn comparator's offset
-       with inp floating on 1.09 pF is -0.20, -0.04 and -0.57 mV at tt,
-       ss_cold and ff_hot (sar_comparator configuration), and the
-       schematic's 0.07, -0.05 and 0.30 mV. Its tail is limited to 2.3 uA
+       at nominal matching, with inp floating on the extracted array and
+       sar_powerdown supplying and clocking it, is -0.66, -0.16 and
+       -0.72 mV at tt, ss_cold and ff_hot (sar_comparator configuration,
+       run CI-10). Its tail is limited to 2.3 uA
        by an always-on L 4 um device, which keeps the drains' swing during
        integration slow. The wire coupling from inp to dn and tail was cut
        from 0.85 and 0.67 fF to 0.25 and 0.34 fF (design failure note 8.9).
-       The ff_hot figure stays outside the block's own 0.47 mV budget and
-       stands in signoff/pending. The replica capacitor on inn is not built.
+       The tt and ff_hot figures stay outside the block's own 0.47 mV
+       budget and stand in signoff/pending. The replica capacitor on inn is not built.
      - sar_comparator configuration (comparator_offset), convert bench at
        every corner (codes of the quarter-LSB inputs and
        conservation_error_mv).
@@ -710,8 +711,8 @@ the drawn blocks. CI-9 is the clean-clone run recorded in the README.
      - medium
      - The 0.77 pF is the plan's starting point. The drawn array's
        extraction (1085.1 fF switched) is what every bench that holds the
-       top plate simulates. The comparator's block bench loads inp with
-       1.09 pF, the extracted figure.
+       top plate simulates, the block benches of the comparator, the drivers
+       and the input switch among them.
      - cts bench, every converter bench on the extracted array.
    * - K6
      - The floorplan calls the bit pins pitch-matched, but they leave the

@@ -488,3 +488,18 @@ for that figure.
    twists, and tsw or the tail strap then coupled 64 to 115 aF more onto
    one twin than the other. Neither was kept. Row order and twists have to
    be planned together, with tsw and tail clear of every twisted channel.
+
+8.12 Block benches on ideal loads
+   The first benches of the blocks' own configurations loaded each block
+   with ideal parts in place of its neighbours: 1.09 pF on the comparator's
+   inp with vddc and clkc from sources, ideal plate capacitors on the
+   drivers and the input switch, and three capacitors for the comparator
+   on sar_powerdown. The comparator's configuration now runs the macro's
+   own offset bench (the extracted array on inp, the extracted sar_powerdown
+   supplying and clocking it, cmp into its kit buffer), and the other
+   benches load the extracted array with the top-plate switch closed, or
+   the extracted comparator. The comparator then reads -0.66, -0.16 and
+   -0.72 mV at tt, ss_cold and ff_hot against -0.20, -0.04 and -0.57 mV
+   on the ideal loads, so its row fails at tt as well; the drivers' settling
+   error at ss_cold rose from 1.2e-6 to 2.1e-4 LSB, still far inside
+   0.05 LSB.

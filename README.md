@@ -51,7 +51,7 @@ Table 1. Views.
 
 ## Key parameters
 
-Table 2 gives the main figures over the specification's corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), with every analog block simulated from the flat extraction of its layout. Min and max are the lowest and highest figure over those three corners unless the line names other runs. Each line names its run: CI-9 is the clean-clone `.ci/run` of 2026-12-25 on commit fe1bb47 with an empty HOME; "plots" is `make plots` (the energy, wakeup, model and agreement benches and the flow bench) on commit 5552e9b; "crossings" is `make crossings` on commit 5552e9b, over ss_cold, the three corner crossings and the four supply splits (datasheet Section 9).
+Table 2 gives the main figures over the specification's corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), with every analog block simulated from the flat extraction of its layout. Min and max are the lowest and highest figure over those three corners unless the line names other runs. Each line names its run: CI-10 is the clean-clone `.ci/run` of 2026-12-25 on commit fe1bb47 with an empty HOME; "plots" is `make plots` (the energy, wakeup, model and agreement benches and the flow bench) on commit 5552e9b; "crossings" is `make crossings` on commit 5552e9b, over ss_cold, the three corner crossings and the four supply splits (datasheet Section 9).
 
 Table 2. Key parameters.
 
@@ -62,35 +62,35 @@ Table 2. Key parameters.
 | vdda and vddd, each (they may differ by up to 0.36 V either way) | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
 | vref, vcm | | 1.2, 0.6 | | V |
-| Worst code error of eight DC inputs, nominal matching (CI-9: 0 at tt and ss_cold, 1 at ff_hot on the input 0.10 LSB above a transition; every input a quarter LSB from a transition exact at every corner) | | 0 | 1 | LSB |
-| Analog and reference power at 100 kS/s, the specification's power row (CI-9) | 0.863 | 1.034 | 1.400 | uW |
-| Kit buffers and the clock wire on vddd at 100 kS/s (CI-9) | 0.146 | 0.189 | 0.290 | uW |
+| Worst code error of eight DC inputs, nominal matching (CI-10: 0 at tt and ss_cold, 1 at ff_hot on the input 0.10 LSB above a transition; every input a quarter LSB from a transition exact at every corner) | | 0 | 1 | LSB |
+| Analog and reference power at 100 kS/s, the specification's power row (CI-10) | 0.863 | 1.034 | 1.400 | uW |
+| Kit buffers and the clock wire on vddd at 100 kS/s (CI-10) | 0.146 | 0.189 | 0.290 | uW |
 | Logic power while converting, gate-level VCD at the slow, typical and fast Liberty corners (plots; not a transistor simulation) | 0.909 | 1.207 | 2.992 | uW |
 | Whole macro while converting (plots: energy bench and logic VCD; over the summary's 2 uW at tt and ff_hot, see macro_power) | 1.92 | 2.43 | 4.69 | uW |
-| Whole macro powered down, clock running (powerdown bench at tt on commit 5552e9b and in CI-9 at ff_hot, logic VCD at tt; logic by Liberty leakage at ff_hot, not simulated) | | 28.2 | 796.4 | nA |
-| Power-down current from vdda, vref and vcm, the specification's row (0.402 nA at tt on commit 5552e9b, 1.333 nA at ff_hot in CI-9) | 0.402 | | 1.333 | nA |
-| Wake-up, pd release to sampling (CI-9) | 1.00127 | 1.00139 | 1.00171 | us |
+| Whole macro powered down, clock running (powerdown bench at tt on commit 5552e9b and in CI-10 at ff_hot, logic VCD at tt; logic by Liberty leakage at ff_hot, not simulated) | | 28.2 | 796.4 | nA |
+| Power-down current from vdda, vref and vcm, the specification's row (0.402 nA at tt on commit 5552e9b, 1.333 nA at ff_hot in CI-10) | 0.402 | | 1.333 | nA |
+| Wake-up, pd release to sampling (CI-10) | 1.00127 | 1.00139 | 1.00171 | us |
 | Walden figure of merit at tt, analog and reference / whole macro (plots: energy bench, logic VCD and the model's median SNDR) | | 47.5 / 112 | | fJ per step |
-| Comparator offset, mean and 3 sigma of 20 mismatch samples at tt (CI-9) | -37.8 | | 37.7 | mV |
-| Comparator offset of the drawn block alone at nominal matching, inp floating on 1.09 pF (CI-9; the budget is 0.47 mV, open at ff_hot) | -0.57 | -0.20 | -0.04 | mV |
+| Comparator offset, mean and 3 sigma of 20 mismatch samples at tt (CI-10) | -37.8 | | 37.7 | mV |
+| Comparator offset of the drawn block at nominal matching, on the offset bench with inp floating on the array (CI-10; the budget is 0.47 mV, open at tt and ff_hot) | -0.72 | -0.66 | -0.16 | mV |
 | Converter offset error, four mismatch samples at tt (`make mismatch` on commit 5552e9b) | -3.09 | | +2.00 | LSB |
 | Capacitance seen by vin while sampling (crossings) | 1.592 | | 1.607 | pF |
 | Charge from vref per conversion at code 0 (crossings) | 4.53 | | 4.56 | pC |
-| Array's switched capacitance (CI-9) | | 1085.1 | | fF |
-| Top plate to substrate, share of the array (CI-9) | | 0.43 | | % |
-| Array area, guard ring included (CI-9) | | 6267 | | um2 |
-| Drawn analog core, the six leaf cells before assembly (CI-9 and each block's configuration) | | 10012 | | um2 |
-| Model draws with DNL and INL within 0.5 LSB, of 200 (each corner; CI-9) | 99.5 | 99.5 | 99.5 | % |
-| Model median SNDR of a -1 dBFS sine (ff_hot, ss_cold, tt; CI-9) | 48.43 | 48.50 | 48.51 | dB |
-| Comparator noise per decision at inp, estimate from .noise (ss_cold, tt, ff_hot; CI-9) | 134 | 170 | 209 | uV rms |
+| Array's switched capacitance (CI-10) | | 1085.1 | | fF |
+| Top plate to substrate, share of the array (CI-10) | | 0.43 | | % |
+| Array area, guard ring included (CI-10) | | 6267 | | um2 |
+| Drawn analog core, the six leaf cells before assembly (CI-10 and each block's configuration) | | 10012 | | um2 |
+| Model draws with DNL and INL within 0.5 LSB, of 200 (each corner; CI-10) | 99.5 | 99.5 | 99.5 | % |
+| Model median SNDR of a -1 dBFS sine (ff_hot, ss_cold, tt; CI-10) | 48.43 | 48.50 | 48.51 | dB |
+| Comparator noise per decision at inp, estimate from .noise (ss_cold, tt, ff_hot; CI-10) | 134 | 170 | 209 | uV rms |
 
 ## Results
 
-Table 3 gives the figures of the specification's rows in run CI-9, where every row simulates the flat extractions of the comparator, the top-plate switch, the input switch, the drivers and the power-down block besides the array's. signoff/shearcap.toml ended SIGNOFF PASS with 16 of 16 rows met and its four planted faults caught: valid_waits_for_done (24 failed checks) and clock_runs_in_powerdown (66 failed checks, the gated clock running in power-down) by spec:logic, the power-down header's (an LVT header, patched in its layout and schematic) by spec:powerdown at 1450.8 nA at ff_hot, and the comparator pair's (one side of the pair at minimum size, patched in both) by spec:sndr at 26.1 dB at ff_hot. signoff/sar_array.toml ended SIGNOFF OPEN with drc, pex, its cts row and the planted layout fault passed and only signoff's own LVS open (see Tools below). Each drawn block's own configuration (signoff/sar_comparator.toml, sar_top_switch.toml, sar_input_switch.toml, sar_drivers.toml and sar_powerdown.toml) passed DRC, LVS and extraction with its row at tt, ss_cold and ff_hot: sar_top_switch, sar_input_switch, sar_drivers and sar_powerdown ended SIGNOFF PASS, the last with its planted fault (an n-tap strip left out) caught by Magic's DRC rule nwell.4 (every n-well holds a metal-connected tap), and sar_comparator ended SIGNOFF OPEN on its offset row at ff_hot (-0.57 mV against 0.47 mV) and its planted fault, which signoff refuses while the row fails; both stand in signoff/pending. The datasheet's Table 3b gives every block's row and its Table 15 sets each row on the schematic blocks beside the extracted ones. The full tables of the run are build/signoff/NAME/spec/table.md for each configuration.
+Table 3 gives the figures of the specification's rows in run CI-10, where every row simulates the flat extractions of the comparator, the top-plate switch, the input switch, the drivers and the power-down block besides the array's. signoff/shearcap.toml ended SIGNOFF PASS with 16 of 16 rows met and its four planted faults caught: valid_waits_for_done (24 failed checks) and clock_runs_in_powerdown (66 failed checks, the gated clock running in power-down) by spec:logic, the power-down header's (an LVT header, patched in its layout and schematic) by spec:powerdown at 1450.8 nA at ff_hot, and the comparator pair's (one side of the pair at minimum size, patched in both) by spec:sndr at 26.1 dB at ff_hot. signoff/sar_array.toml ended SIGNOFF OPEN with drc, pex, its cts row and the planted layout fault passed and only signoff's own LVS open (see Tools below). Each drawn block's own configuration (signoff/sar_comparator.toml, sar_top_switch.toml, sar_input_switch.toml, sar_drivers.toml and sar_powerdown.toml) passed DRC, LVS and extraction of the block with its row at tt, ss_cold and ff_hot, each row's bench loading the block with the macro's own extracted neighbours: sar_top_switch and sar_powerdown ended SIGNOFF PASS, the latter with its planted fault (an n-tap strip left out) caught by Magic's DRC rule nwell.4 (every n-well holds a metal-connected tap); sar_input_switch and sar_drivers ended SIGNOFF OPEN only on signoff's LVS of the array that loads them (a 'tool:' row, as for sar_array); and sar_comparator ended SIGNOFF OPEN on the same LVS row, its offset row at tt and ff_hot (-0.66 and -0.72 mV against 0.47 mV) and its planted fault, which signoff refuses while the row fails. All stand in signoff/pending. The datasheet's Table 3b gives every block's row and its Table 15 sets each row on the schematic blocks beside the extracted ones. The full tables of the run are build/signoff/NAME/spec/table.md for each configuration.
 
 signoff's values.csv labels the runs of the analog rows "schematic", and signoff prints "met on the schematic", because the kit buffers of the top level (sky130_fd_sc_hd__buf_1 and buf_2) are simulated from the kit's SPICE netlists, which have no layout extracted. In those runs the array and all five transistor blocks are the flat Magic extractions of their layouts (the cells.spice of each run folder holds them, marked "extracted by Magic"); the cts row simulates the array alone, and the logic rows run the RTL or the routed netlist.
 
-Table 3. Figures of the specification's rows (run CI-9, extracted blocks and array).
+Table 3. Figures of the specification's rows (run CI-10, extracted blocks and array).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -160,9 +160,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 ## Run time
 
-In run CI-9 on this 8-core machine, `.ci/run` took 1125 s of wall time, of which `signoff run signoff/shearcap.toml` reported 895 s for the specification rows and 96 s for the four planted faults; the array's and the five blocks' configurations took the rest, each block's row at three corners within 33 s. The user CPU time of the run was not recorded. Earlier runs took 553 s (CI-3), 633 s (CI-6), 1059 s (CI-7) and 1011 s (CI-8, commit cc99442, the last on the schematic blocks). The agreement bench repeats the convert deck's transient at each corner.
+In run CI-10 on this 8-core machine, `.ci/run` took 1125 s of wall time, of which `signoff run signoff/shearcap.toml` reported 895 s for the specification rows and 96 s for the four planted faults; the array's and the five blocks' configurations took the rest, each block's row at three corners within 33 s. The user CPU time of the run was not recorded. Earlier runs took 553 s (CI-3), 633 s (CI-6), 1059 s (CI-7) and 1011 s (CI-8, commit cc99442, the last on the schematic blocks). The agreement bench repeats the convert deck's transient at each corner.
 
-The convert bench simulates 92.2 us, one warm-up conversion and eight measured ones (9.22 conversion periods). On the extracted blocks and array ngspice timed its transient at 435.4 s of CPU at tt, 472.6 s at ss_cold and 454.0 s at ff_hot in run CI-9 (`Transient analysis time` in the run log, with eight simulations sharing the eight cores), against 444.6, 505.5 and 406.8 s on the schematic blocks in run CI-7, so one conversion at transistor level with the logic co-simulated still costs about 47 CPU seconds (435.4 s / 9.22 at tt).
+The convert bench simulates 92.2 us, one warm-up conversion and eight measured ones (9.22 conversion periods). On the extracted blocks and array ngspice timed its transient at 435.4 s of CPU at tt, 472.6 s at ss_cold and 454.0 s at ff_hot in run CI-10 (`Transient analysis time` in the run log, with eight simulations sharing the eight cores), against 444.6, 505.5 and 406.8 s on the schematic blocks in run CI-7, so one conversion at transistor level with the logic co-simulated still costs about 47 CPU seconds (435.4 s / 9.22 at tt).
 
 ## Documents
 
