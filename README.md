@@ -51,7 +51,7 @@ Table 1. Views.
 
 ## Key parameters
 
-Table 2 gives the main figures over the specification's corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), with every analog block simulated from the flat extraction of its layout. Min and max are the lowest and highest figure over those three corners unless the line names other runs. Each line names its run: CI-10 is the clean-clone `.ci/run` of 2026-12-25 on commit fe1bb47 with an empty HOME; "plots" is `make plots` (the energy, wakeup, model and agreement benches and the flow bench) on commit 5552e9b; "crossings" is `make crossings` on commit 5552e9b, over ss_cold, the three corner crossings and the four supply splits (datasheet Section 9).
+Table 2 gives the main figures over the specification's corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), with every analog block simulated from the flat extraction of its layout. Min and max are the lowest and highest figure over those three corners unless the line names other runs. Each line names its run: CI-10 is the clean-clone `.ci/run` of 2026-12-25 on commit 7485eb5 with an empty HOME; "plots" is `make plots` (the energy, wakeup, model and agreement benches and the flow bench) on commit 5552e9b; "crossings" is `make crossings` on commit 5552e9b, over ss_cold, the three corner crossings and the four supply splits (datasheet Section 9).
 
 Table 2. Key parameters.
 
@@ -160,9 +160,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 ## Run time
 
-In run CI-10 on this 8-core machine, `.ci/run` took 1125 s of wall time, of which `signoff run signoff/shearcap.toml` reported 895 s for the specification rows and 96 s for the four planted faults; the array's and the five blocks' configurations took the rest, each block's row at three corners within 33 s. The user CPU time of the run was not recorded. Earlier runs took 553 s (CI-3), 633 s (CI-6), 1059 s (CI-7) and 1011 s (CI-8, commit cc99442, the last on the schematic blocks). The agreement bench repeats the convert deck's transient at each corner.
+In run CI-10 on this 8-core machine, `.ci/run` took 1063 s of wall time, of which `signoff run signoff/shearcap.toml` reported 728 s for the specification rows and 91 s for the four planted faults; the array's and the five blocks' configurations took the rest, the comparator's the longest with its offset bench at three corners (60 s) and its refused fault (61 s). The user CPU time of the run was not recorded. Earlier runs took 553 s (CI-3), 633 s (CI-6), 1059 s (CI-7), 1011 s (CI-8, commit cc99442, the last on the schematic blocks) and 1125 s (CI-9, commit fe1bb47, with the same figures for every row of the specification, before the blocks' own benches took the macro's loads). The agreement bench repeats the convert deck's transient at each corner.
 
-The convert bench simulates 92.2 us, one warm-up conversion and eight measured ones (9.22 conversion periods). On the extracted blocks and array ngspice timed its transient at 435.4 s of CPU at tt, 472.6 s at ss_cold and 454.0 s at ff_hot in run CI-10 (`Transient analysis time` in the run log, with eight simulations sharing the eight cores), against 444.6, 505.5 and 406.8 s on the schematic blocks in run CI-7, so one conversion at transistor level with the logic co-simulated still costs about 47 CPU seconds (435.4 s / 9.22 at tt).
+The convert bench simulates 92.2 us, one warm-up conversion and eight measured ones (9.22 conversion periods). On the extracted blocks and array ngspice timed its transient at 368.5 s of CPU at tt, 380.8 s at ss_cold and 363.6 s at ff_hot in run CI-10 (`Transient analysis time` in the run log, with eight simulations sharing the eight cores), against 444.6, 505.5 and 406.8 s on the schematic blocks in run CI-7, so one conversion at transistor level with the logic co-simulated costs about 40 CPU seconds (368.5 s / 9.22 at tt); the CPU time of one transient moves with the load that the other runs put on the machine.
 
 ## Documents
 
